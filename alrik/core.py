@@ -1,0 +1,173 @@
+"""Results, ports, netlists and the small drawing steps every primitive uses."""
+
+import dataclasses
+import math
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit
+from .kit import layer, rule, um
+
+
+class ParameterError(ValueError):
+    """A size or setting a primitive can't draw. Raised before anything is written."""
+
+    def __init__(self, parameter, value, limit):
+        self.parameter, self.value, self.limit = parameter, value, limit
+        super().__init__(f"{parameter} = {value!r}: {limit}")
+
+
+@dataclasses.dataclass(frozen=True)
+class Port:
+    name: str
+    layer: str
+    box: db.Box
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    """One kit device of the netlist; terminals in the model's order (d g s b)."""
+
+    name: str
+    model: str
+    terminals: tuple
+    params: dict
+
+
+@dataclasses.dataclass
+class Result:
+    """A drawn cell with its ports and its own subcircuit, dummies included."""
+
+    layout: db.Layout
+    cell: db.Cell
+    ports: list
+    devices: list
+    port_order: tuple
+    labelled: bool = False
+
+    @property
+    def name(self):
+        return self.cell.name
+
+    def port(self, name):
+        for port in self.ports:
+            if port.name == name:
+                return port
+        raise KeyError(f"{self.name} has no port {name}")
+
+    def subcircuit(self):
+        lines = [f".subckt {self.name} {' '.join(self.port_order)}"]
+        for device in self.devices:
+            params = " ".join(f"{key}={value}" for key, value in device.params.items())
+            lines.append(f"x{device.name} {' '.join(device.terminals)} {device.model} {params}")
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    def write_spice(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"* {self.name}, written by alrik\n{self.subcircuit()}")
+
+    def write_gds(self, path):
+        """Writes the cell and its children, with the port labels in this cell only."""
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        if not self.labelled:
+            for port in self.ports:
+                label(self.cell, port.name, port.layer, port.box)
+            self.labelled = True
+        options = db.SaveLayoutOptions()
+        options.add_cell(self.cell.cell_index())
+        self.layout.write(str(path), options)
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = kit.DBU
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+def unique_name(layout, name):
+    if not layout.has_cell(name):
+        return name
+    index = 1
+    while layout.has_cell(f"{name}_{index}"):
+        index += 1
+    return f"{name}_{index}"
+
+
+def rect(cell, name, left, bottom, right, top):
+    """A box on a named layer, corners in um."""
+    box = db.Box(um(left), um(bottom), um(right), um(top))
+    cell.shapes(layer(cell.layout(), name)).insert(box)
+    return box
+
+
+def cut_positions(start, stop, size, space):
+    """Centres of as many cuts of `size` as fit in [start, stop] at `space`, centred as a group."""
+    count = max(0, math.floor((stop - start - size) / (size + space) + 1e-9) + 1)
+    if count == 0:
+        return []
+    span = count * size + (count - 1) * space
+    first = start + (stop - start - span) / 2 + size / 2
+    return [first + i * (size + space) for i in range(count)]
+
+
+def contacts(cell, left, bottom, right, top):
+    """Cont cuts filling a box, on the kit's grid of 5 nm."""
+    size, space = rule("cont_size"), rule("cont_space")
+    for x in cut_positions(left, right, size, space):
+        for y in cut_positions(bottom, top, size, space):
+            x0, y0 = snap(x - size / 2), snap(y - size / 2)
+            rect(cell, "Cont", x0, y0, x0 + size, y0 + size)
+
+
+def via1(cell, x, y):
+    """One Via1 with Metal1 and Metal2 around it, centred on (x, y)."""
+    half = rule("via1_size") / 2
+    x, y = snap(x), snap(y)
+    rect(cell, "Via1", x - half, y - half, x + half, y + half)
+    metal1 = half + rule("metal1_via1_endcap")
+    metal2 = half + rule("metal2_via1_endcap")
+    rect(cell, "Metal1", x - metal1, y - metal1, x + metal1, y + metal1)
+    rect(cell, "Metal2", x - metal2, y - metal2, x + metal2, y + metal2)
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 6)
+
+
+def label(cell, name, layer_name, box):
+    """A port: the pin box and its text on the metal's text and pin layers."""
+    layout = cell.layout()
+    metal = layer_name.split(".")[0]
+    cell.shapes(layer(layout, f"{metal}.pin")).insert(box)
+    text = db.Text(name, db.Trans(box.center().x, box.center().y))
+    cell.shapes(layer(layout, f"{metal}.text")).insert(text)
+    cell.shapes(layer(layout, f"{metal}.pin")).insert(text)
+
+
+def assemble(name, parts, layout):
+    """A new cell of placed results. parts: (result, dx, dy, {port: net}) in um.
+
+    Nets that are not ports get the part's index as prefix, so parts never short by name.
+    """
+    cell = layout.create_cell(unique_name(layout, name))
+    ports, devices, order = [], [], []
+    for index, (part, dx, dy, nets) in enumerate(parts):
+        shift = db.Trans(um(dx), um(dy))
+        cell.insert(db.CellInstArray(part.cell.cell_index(), shift))
+        mapping = {port: nets.get(port, port) for port in part.port_order}
+        for port in part.ports:
+            net = mapping[port.name]
+            if all(existing.name != net for existing in ports):
+                ports.append(Port(net, port.layer, port.box.transformed(shift)))
+        for net in mapping.values():
+            if net not in order:
+                order.append(net)
+        for device in part.devices:
+            terminals = tuple(mapping.get(net, f"p{index}_{net}") for net in device.terminals)
+            devices.append(Device(f"{device.name}_{index}", device.model, terminals, device.params))
+    return Result(layout, cell, ports, devices, tuple(order))

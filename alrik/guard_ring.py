@@ -1,0 +1,74 @@
+"""Closed tap ring around a drawn result: p+ around NMOS, n+ in n-well around PMOS."""
+
+import re
+
+import klayout.db as db
+
+from . import kit
+from .core import ParameterError, Port, Result, contacts, rect, snap, unique_name, via1
+
+TAPS = {"ptap": "n", "ntap": "p"}
+
+
+def guard_ring(around, tap="ptap", net="VSS", clearance=1.0, width=0.4, name=None):
+    """Places `around` in a new cell inside a closed ring tied to `net`.
+
+    Where `net` is a Metal2 port of `around` (its rail), the ring is joined to that track.
+    Otherwise the ring carries the port itself on Metal1.
+    """
+    if tap not in TAPS:
+        raise ParameterError("tap", tap, f"must be one of {', '.join(TAPS)}")
+    if not isinstance(net, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", net):
+        raise ParameterError("net", net, "must be a plain net name")
+    kinds = {kit.DEVICES[device.model]["kind"] for device in around.devices}
+    if kinds - {TAPS[tap]}:
+        raise ParameterError("tap", tap, f"a {tap} ring only holds {TAPS[tap]}-type devices")
+    least = kit.rule("cont_size") + 2 * kit.rule("cont_activ_enclosure")
+    if not isinstance(width, (int, float)) or width < least:
+        raise ParameterError("width", width, f"must be at least {least} um to hold a contact row")
+    if not isinstance(clearance, (int, float)) or clearance < 0.5:
+        raise ParameterError("clearance", clearance, "must be at least 0.5 um")
+
+    layout = around.layout
+    cell = layout.create_cell(unique_name(layout, name or f"{around.name}_ring"))
+    cell.insert(db.CellInstArray(around.cell.cell_index(), db.Trans()))
+    inner = around.cell.bbox().to_dtype(layout.dbu)
+    x0, y0 = snap(inner.left - clearance - width), snap(inner.bottom - clearance - width)
+    x1, y1 = snap(inner.right + clearance + width), snap(inner.top + clearance + width)
+    bands = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+             (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)]
+
+    # Ring, implant or well
+    for band in bands:
+        rect(cell, "Activ", *band)
+        rect(cell, "Metal1", *band)
+    if tap == "ptap":
+        margin = 0.1
+        for left, bottom, right, top in bands:
+            rect(cell, "pSD", left - margin, bottom - margin, right + margin, top + margin)
+    else:
+        margin = kit.rule("nwell_activ_enclosure")
+        rect(cell, "NWell", x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+
+    # Contact rows, kept out of the corners so that no two rows meet there
+    keep_out = width + kit.rule("cont_space")
+    half = kit.rule("cont_size") / 2
+    for left, bottom, right, top in bands[:2]:
+        middle = (bottom + top) / 2
+        contacts(cell, x0 + keep_out, middle - half, x1 - keep_out, middle + half)
+    for left, bottom, right, top in bands[2:]:
+        middle = (left + right) / 2
+        contacts(cell, middle - half, y0 + keep_out, middle + half, y1 - keep_out)
+
+    ports = list(around.ports)
+    order = tuple(around.port_order)
+    rail = next((port for port in around.ports if port.name == net and port.layer == "Metal2"), None)
+    if rail is not None:
+        box = rail.box.to_dtype(layout.dbu)
+        tie_x = x0 + width / 2
+        rect(cell, "Metal2", tie_x - 0.15, box.bottom, box.left + 0.01, box.top)
+        via1(cell, tie_x, (box.bottom + box.top) / 2)
+    else:
+        ports.append(Port(net, "Metal1", db.Box(kit.um(x0), kit.um(y0), kit.um(x1), kit.um(y0 + width))))
+        order += (net,)
+    return Result(layout, cell, ports, list(around.devices), order)

@@ -1,0 +1,135 @@
+"""SG13G2 layers, rule values and the SG13_dev PCells."""
+
+import json
+import os
+import sys
+from functools import lru_cache
+from pathlib import Path
+
+import klayout.db as db
+
+KIT = "ihp-sg13g2"
+DBU = 0.001
+
+# GDS layer and datatype
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "NWell": (31, 0),
+    "nBuLay": (32, 0),
+}
+
+# Kit rule names (sg13g2_tech.json) behind the values the primitives use
+RULES = {
+    "cont_size": "Cnt_a",
+    "cont_space": "Cnt_b",
+    "cont_activ_enclosure": "Cnt_c",
+    "cont_poly_enclosure": "Cnt_d",
+    "cont_poly_to_activ": "Cnt_e",
+    "metal1_width": "M1_a",
+    "metal1_space": "M1_b",
+    "metal1_cont_endcap": "M1_c1",
+    "metal2_width": "Mn_a",
+    "metal2_space": "Mn_b",
+    "via1_size": "V1_a",
+    "via1_space": "V1_b",
+    "metal1_via1_endcap": "V1_c1",
+    "metal2_via1_endcap": "Vn_c1",
+    "activ_width": "Act_a",
+    "activ_space": "Act_b",
+    "poly_space": "Gat_b",
+    "poly_endcap": "Gat_c",
+    "psd_activ_enclosure": "pSD_c",
+    "psd_to_nactiv": "pSD_d",
+    "nwell_activ_enclosure": "NW_c",
+    "nwell_to_nactiv": "NW_e",
+    "nwell_width": "NW_a",
+}
+
+DEVICES = {
+    "sg13_lv_nmos": {"pcell": "nmos", "prefix": "nmos", "kind": "n"},
+    "sg13_lv_pmos": {"pcell": "pmos", "prefix": "pmos", "kind": "p"},
+}
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = Path(root, KIT)
+    if not path.is_dir():
+        raise RuntimeError(f"{path} does not exist")
+    return path
+
+
+@lru_cache(maxsize=None)
+def tech_params():
+    path = kit_root() / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+    return json.loads(path.read_text())["techParams"]
+
+
+def microns(text):
+    """A kit value such as '0.15u' or 0.15, in um."""
+    if isinstance(text, (int, float)):
+        return float(text)
+    text = text.strip()
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}.get(text[-1:], None)
+    return float(text[:-1]) * scale if scale else float(text)
+
+
+@lru_cache(maxsize=None)
+def rule(name):
+    """A rule value in um, by our name (RULES) or by the kit's."""
+    params = tech_params()
+    key = RULES.get(name, name)
+    if key not in params:
+        raise KeyError(f"the kit has no rule {key}")
+    return float(params[key])
+
+
+def device_limits(device):
+    """{'min_w', 'max_w', 'min_l', 'max_l', 'max_fingers'} in um, from the kit's PCell table."""
+    prefix = DEVICES[device]["prefix"]
+    params = tech_params()
+    return {
+        "min_w": microns(params[f"{prefix}_minW"]),
+        "max_w": microns(params[f"{prefix}_maxW"]),
+        "min_l": microns(params[f"{prefix}_minL"]),
+        "max_l": microns(params[f"{prefix}_maxL"]),
+        "max_fingers": int(params[f"{prefix}_maxNG"]),
+    }
+
+
+@lru_cache(maxsize=None)
+def pcell_library():
+    """Loads SG13_dev into plain Python once."""
+    folder = kit_root() / "libs.tech/klayout/python"
+    for path in (folder, folder / "pycell4klayout-api/source/python"):
+        if str(path) not in sys.path:
+            sys.path.insert(0, str(path))
+    import sg13g2_pycell_lib  # noqa: F401  registers the library
+
+    library = db.Library.library_by_name("SG13_dev")
+    if library is None:
+        raise RuntimeError("the kit's SG13_dev PCell library did not load")
+    return library
+
+
+def layer(layout, name):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def um(value):
+    """um to database units, on the grid."""
+    return int(round(value / DBU))

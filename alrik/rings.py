@@ -1,0 +1,300 @@
+"""Guard-ring check: each listed device group must sit in a closed tap ring tied to its net."""
+
+import argparse
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+# SG13G2 GDS layers
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "NWell": (31, 0),
+    "nBuLay": (32, 0),
+    "ThickGateOx": (44, 0),
+}
+
+TAPS = ("ptap", "ntap")
+GROUP_KEYS = ("cell", "tap", "net")
+
+
+class RingCheckError(Exception):
+    """The check cannot run on the given inputs."""
+
+
+@dataclass
+class Record:
+    group: int
+    cell: str
+    index: int
+    location: tuple
+    status: str
+    reason: str
+
+    def __str__(self):
+        x, y = self.location
+        return f"{self.status} {self.cell}[{self.index}] at ({x:g}, {y:g}): {self.reason}"
+
+
+def load_groups(path):
+    try:
+        with open(path, "rb") as stream:
+            data = tomllib.load(stream)
+    except OSError as error:
+        raise RingCheckError(f"{path}: cannot read groups file ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise RingCheckError(f"{path}: not valid TOML ({error})") from None
+    return validate_groups(data, path)
+
+
+def validate_groups(data, source="groups"):
+    if isinstance(data, dict):
+        unknown = sorted(set(data) - {"group"})
+        if unknown:
+            raise RingCheckError(f"{source}: unknown key {unknown[0]!r}")
+        if "group" not in data:
+            raise RingCheckError(f"{source}: no [[group]] section")
+        data = data["group"]
+    if not isinstance(data, list) or not data:
+        raise RingCheckError(f"{source}: group list is empty")
+
+    groups = []
+    for number, group in enumerate(data, 1):
+        where = f"{source}: group {number}"
+        if not isinstance(group, dict):
+            raise RingCheckError(f"{where} is not a table")
+        unknown = sorted(set(group) - set(GROUP_KEYS))
+        if unknown:
+            raise RingCheckError(f"{where}: unknown key {unknown[0]!r}")
+        for key in GROUP_KEYS:
+            if not isinstance(group.get(key), str) or not group[key]:
+                raise RingCheckError(f"{where}: key {key!r} missing or not a string")
+        if group["tap"] not in TAPS:
+            raise RingCheckError(f"{where}: unknown tap type {group['tap']!r}, use ptap or ntap")
+        groups.append(dict(group))
+    return groups
+
+
+def read_layout(path):
+    if not Path(path).is_file():
+        raise RingCheckError(f"{path}: GDS file not found")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise RingCheckError(f"{path}: cannot read GDS ({error})") from None
+    return layout
+
+
+def pick_top(layout, top, source):
+    if top is not None:
+        cell = layout.cell(top)
+        if cell is None:
+            raise RingCheckError(f"{source}: no cell named {top!r}")
+        return cell
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise RingCheckError(f"{source}: {len(tops)} top cells, name one with --top")
+    return tops[0]
+
+
+def shapes(layout, cell, name, texts=False):
+    index = layout.find_layer(*LAYERS[name])
+    kind = db.Texts if texts else db.Region
+    return kind() if index is None else kind(cell.begin_shapes_rec(index))
+
+
+def placements(layout, top, target):
+    """Every transformation that places target in top."""
+    if top.cell_index() == target.cell_index():
+        return [db.ICplxTrans()]
+    found = []
+    wanted = set(target.caller_cells()) | {target.cell_index()}
+    stack = [(top, db.ICplxTrans())]
+    while stack:
+        cell, trans = stack.pop()
+        for instance in cell.each_inst():
+            if instance.cell_index not in wanted:
+                continue
+            for step in instance.cell_inst.each_cplx_trans():
+                if instance.cell_index == target.cell_index():
+                    found.append(trans * step)
+                else:
+                    stack.append((layout.cell(instance.cell_index), trans * step))
+    return sorted(found, key=lambda trans: (trans.disp.x, trans.disp.y))
+
+
+def holes_of(polygon):
+    return [db.Region(db.Polygon(list(polygon.each_point_hole(n)))) for n in range(polygon.holes())]
+
+
+class Chip:
+    """Flat tap regions and nets of the top cell."""
+
+    def __init__(self, layout, top):
+        layer = {name: shapes(layout, top, name) for name in LAYERS if not name.endswith(".text")}
+        activ, poly, psd = layer["Activ"], layer["GatPoly"], layer["pSD"]
+        self.nwell, self.cont = layer["NWell"], layer["Cont"]
+
+        # taps, with GatPoly kept out of the merge so a crossing gate cannot open a hole
+        self.taps, self.spoiled = {}, {}
+        for tap, region in (("ptap", (activ & psd) - self.nwell), ("ntap", (activ & self.nwell) - psd)):
+            region = region.merged()
+            self.taps[tap] = region.not_overlapping(poly)
+            self.spoiled[tap] = region.overlapping(poly)
+
+        # conductors
+        self.diffusion = {"ptap": (activ & psd) - poly, "ntap": activ - psd - poly}
+        metal1 = layer["Metal1"] + layer["Metal1.pin"]
+        metal2 = layer["Metal2"] + layer["Metal2.pin"]
+        via1 = layer["Via1"]
+        self.l2n = db.LayoutToNetlist(top.name, layout.dbu)
+        for number, region in enumerate([*self.diffusion.values(), poly, self.cont, metal1, via1, metal2]):
+            self.l2n.register(region, f"conductor{number}")
+            self.l2n.connect(region)
+        for region in (*self.diffusion.values(), poly, metal1):
+            self.l2n.connect(self.cont, region)
+        for region in (metal1, metal2):
+            self.l2n.connect(via1, region)
+
+        # labels, text and pin purpose
+        labels = []
+        for metal, prefix in ((metal1, "Metal1"), (metal2, "Metal2")):
+            for purpose in (".text", ".pin"):
+                texts = shapes(layout, top, prefix + purpose, texts=True)
+                self.l2n.register(texts, f"label{len(labels)}")
+                self.l2n.connect(metal, texts)
+                labels.append((metal, texts))
+        self.l2n.extract_netlist()
+
+        self.names = {}
+        for metal, texts in labels:
+            for text in texts.each():
+                cluster = self.net_at(metal, text.position())
+                if cluster is not None:
+                    self.names.setdefault(cluster, set()).add(text.string)
+
+    def net_at(self, region, point):
+        net = self.l2n.probe_net(region, point)
+        return None if net is None else net.cluster_id
+
+
+def judge(chip, group, gates):
+    tap, net = group["tap"], group["net"]
+    other = "ntap" if tap == "ptap" else "ptap"
+
+    # device type
+    if tap == "ptap" and not (gates & chip.nwell).is_empty():
+        return "FAIL", "gates in NWell (PMOS), a ptap ring guards NMOS"
+    if tap == "ntap" and not (gates - chip.nwell).is_empty():
+        return "FAIL", "gates outside NWell (NMOS), an ntap ring guards PMOS"
+
+    # enclosure
+    box = gates.bbox()
+    rings, reach, gap = [], False, False
+    for polygon in chip.taps[tap].each():
+        if not polygon.bbox().overlaps(box):
+            continue
+        holes = holes_of(polygon)
+        if any((gates - hole).is_empty() for hole in holes):
+            rings.append(polygon)
+        elif any(not (gates & hole).is_empty() for hole in holes):
+            reach = True
+        elif box.inside(polygon.bbox()):
+            gap = True
+    if not rings:
+        if reach:
+            return "FAIL", f"devices reach outside the {tap} ring"
+        if any(polygon.bbox().overlaps(box) for polygon in chip.spoiled[tap].each()):
+            return "FAIL", f"GatPoly lies on the {tap} ring"
+        for polygon in chip.taps[other].each():
+            if any((gates - hole).is_empty() for hole in holes_of(polygon)):
+                return "FAIL", f"devices sit in an {other} ring, the group needs {tap}"
+        if gap:
+            return "FAIL", f"{tap} ring around the devices is not closed"
+        return "FAIL", f"no {tap} ring around the devices"
+
+    # tie to the net
+    reasons = []
+    for polygon in rings:
+        if chip.cont.interacting(db.Region(polygon)).is_empty():
+            reasons.append(f"{tap} ring has no Cont")
+            continue
+        point = polygon.decompose_trapezoids()[0].bbox().center()
+        names = chip.names.get(chip.net_at(chip.diffusion[tap], point), set())
+        if net in names:
+            return "PASS", f"closed {tap} ring tied to {net}"
+        reasons.append(f"{tap} ring is tied to {', '.join(sorted(names)) or 'no label'}, not {net}")
+    return "FAIL", reasons[0]
+
+
+def check_rings(gds_path, groups, top=None):
+    """Check every group; groups is a TOML path or a list of tables with cell, tap and net."""
+    if isinstance(groups, (str, Path)):
+        groups = load_groups(groups)
+    else:
+        groups = validate_groups(groups)
+    layout = read_layout(gds_path)
+    top_cell = pick_top(layout, top, gds_path)
+    chip = Chip(layout, top_cell)
+
+    records = []
+    for number, group in enumerate(groups):
+        name = group["cell"]
+        cell = layout.cell(name)
+        if cell is None:
+            raise RingCheckError(f"{gds_path}: group cell {name!r} is not in the layout")
+        gates = shapes(layout, cell, "Activ") & shapes(layout, cell, "GatPoly")
+        if gates.is_empty():
+            raise RingCheckError(f"{gds_path}: group cell {name!r} has no MOS gate")
+        found = placements(layout, top_cell, cell)
+        if not found:
+            raise RingCheckError(f"{gds_path}: group cell {name!r} has no instance under {top_cell.name}")
+        for index, trans in enumerate(found):
+            status, reason = judge(chip, group, gates.transformed(trans))
+            location = (trans.disp.x * layout.dbu, trans.disp.y * layout.dbu)
+            records.append(Record(number, name, index, location, status, reason))
+    return records
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m alrik.rings", description=__doc__)
+    parser.add_argument("gds")
+    parser.add_argument("groups")
+    parser.add_argument("--top")
+    arguments = parser.parse_args(argv)
+    try:
+        groups = load_groups(arguments.groups)
+        records = check_rings(arguments.gds, groups, arguments.top)
+    except RingCheckError as error:
+        print(f"rings: ERROR {error}", file=sys.stderr)
+        return 2
+    except Exception as error:
+        print(f"rings: ERROR check crashed ({type(error).__name__}: {error})", file=sys.stderr)
+        return 2
+
+    for record in records:
+        print(record)
+    failed = {record.group for record in records if record.status != "PASS"}
+    if failed:
+        print(f"rings: FAIL ({len(failed)} of {len(groups)} groups)")
+        return 1
+    print("rings: PASS")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
