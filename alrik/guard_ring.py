@@ -22,7 +22,7 @@ def guard_ring(around, tap="ptap", net="VSS", clearance=1.0, width=0.4, name=Non
         raise ParameterError("net", net, "must be a plain net name")
     kinds = {kit.DEVICES[device.model]["kind"] for device in around.devices}
     if kinds - {TAPS[tap]}:
-        raise ParameterError("tap", tap, f"a {tap} ring only holds {TAPS[tap]}-type devices")
+        raise ParameterError("tap", tap, f"{tap} rings hold {TAPS[tap]}-type devices only")
     least = kit.rule("cont_size") + 2 * kit.rule("cont_activ_enclosure")
     if not isinstance(width, (int, float)) or width < least:
         raise ParameterError("width", width, f"must be at least {least} um to hold a contact row")

@@ -8,24 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-# SG13G2 GDS layers
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "nSD": (7, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25),
-    "NWell": (31, 0),
-    "nBuLay": (32, 0),
-    "ThickGateOx": (44, 0),
-}
+from .kit import LAYERS
 
 TAPS = ("ptap", "ntap")
 GROUP_KEYS = ("cell", "tap", "net")
@@ -68,7 +51,9 @@ def validate_groups(data, source="groups"):
         if "group" not in data:
             raise RingCheckError(f"{source}: no [[group]] section")
         data = data["group"]
-    if not isinstance(data, list) or not data:
+    if not isinstance(data, list):
+        raise RingCheckError(f"{source}: group must be an array of tables")
+    if not data:
         raise RingCheckError(f"{source}: group list is empty")
 
     groups = []
@@ -119,8 +104,6 @@ def shapes(layout, cell, name, texts=False):
 
 def placements(layout, top, target):
     """Every transformation that places target in top."""
-    if top.cell_index() == target.cell_index():
-        return [db.ICplxTrans()]
     found = []
     wanted = set(target.caller_cells()) | {target.cell_index()}
     stack = [(top, db.ICplxTrans())]
@@ -145,11 +128,14 @@ class Chip:
     """Flat tap regions and nets of the top cell."""
 
     def __init__(self, layout, top):
-        layer = {name: shapes(layout, top, name) for name in LAYERS if not name.endswith(".text")}
+        names = ("Activ", "GatPoly", "pSD", "NWell", "Cont", "Metal1", "Metal1.pin", "Via1", "Metal2", "Metal2.pin")
+        layer = {name: shapes(layout, top, name) for name in names}
         activ, poly, psd = layer["Activ"], layer["GatPoly"], layer["pSD"]
         self.nwell, self.cont = layer["NWell"], layer["Cont"]
 
-        # taps, with GatPoly kept out of the merge so a crossing gate cannot open a hole
+        # taps
+        # GatPoly is not cut out before the merge, because the cut would leave a hole around a
+        # gate that crosses the ring. A tap that carries GatPoly is set aside instead.
         self.taps, self.spoiled = {}, {}
         for tap, region in (("ptap", (activ & psd) - self.nwell), ("ntap", (activ & self.nwell) - psd)):
             region = region.merged()
@@ -170,19 +156,13 @@ class Chip:
         for region in (metal1, metal2):
             self.l2n.connect(via1, region)
 
-        # labels, text and pin purpose
-        labels = []
-        for metal, prefix in ((metal1, "Metal1"), (metal2, "Metal2")):
-            for purpose in (".text", ".pin"):
-                texts = shapes(layout, top, prefix + purpose, texts=True)
-                self.l2n.register(texts, f"label{len(labels)}")
-                self.l2n.connect(metal, texts)
-                labels.append((metal, texts))
         self.l2n.extract_netlist()
 
+        # label names of each net
         self.names = {}
-        for metal, texts in labels:
-            for text in texts.each():
+        labels = ((metal1, "Metal1.text"), (metal1, "Metal1.pin"), (metal2, "Metal2.text"), (metal2, "Metal2.pin"))
+        for metal, name in labels:
+            for text in shapes(layout, top, name, texts=True).each():
                 cluster = self.net_at(metal, text.position())
                 if cluster is not None:
                     self.names.setdefault(cluster, set()).add(text.string)

@@ -1,0 +1,37 @@
+PYTHON ?= python3
+BUILD ?= build
+CELLS = mirror_n mirror_p ring
+
+.PHONY: all layouts unit rings signoff pending test clean
+
+all: layouts
+
+layouts:
+	$(PYTHON) -m alrik.testcells $(BUILD) $(CELLS)
+
+# Reads the built GDS only, so that a fault planted in it is not drawn over
+rings:
+	@status=0; for cell in $(CELLS); do \
+	  $(PYTHON) -m alrik.rings $(BUILD)/gds/$$cell.gds signoff/rings/$$cell.toml --top $$cell || status=1; \
+	done; exit $$status
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/primitives.toml
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v -e '^#' -e '^ *$$' signoff/pending
+
+test: layouts
+	@status=0; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory rings || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,73 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from alrik import testcells
+from alrik.rings import RingCheckError, check_rings
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULT = ROOT / "tests/faults/delete_ring.py"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build")
+    assert testcells.main([str(folder)]) == 0
+    return folder
+
+
+def rings(gds, cell):
+    return check_rings(gds, ROOT / f"signoff/rings/{cell}.toml", top=cell)
+
+
+def damaged(built, tmp_path, cell, rings_cells, *options):
+    out = tmp_path / f"{cell}.gds"
+    subprocess.run([sys.executable, FAULT, built / f"gds/{cell}.gds", *rings_cells, "--out", out, *options], check=True)
+    return out
+
+
+@pytest.mark.parametrize("cell", ["mirror_n", "mirror_p", "ring"])
+def test_ring_check_passes_on_test_cells(built, cell):
+    records = rings(built / f"gds/{cell}.gds", cell)
+    assert records and all(record.status == "PASS" for record in records)
+
+
+@pytest.mark.parametrize("cell, wrappers", [("mirror_n", ["mirror_n"]), ("mirror_p", ["mirror_p"]),
+                                            ("ring", ["ring_n", "ring_p"])])
+def test_ring_deleted_fails(built, tmp_path, cell, wrappers):
+    records = rings(damaged(built, tmp_path, cell, wrappers), cell)
+    assert all(record.status == "FAIL" for record in records)
+
+
+def test_ring_with_gap_fails(built, tmp_path):
+    records = rings(damaged(built, tmp_path, "ring", ["ring_n"], "--gap"), "ring")
+    assert [record.status for record in records] == ["FAIL", "PASS"]
+    assert "not closed" in records[0].reason
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(RingCheckError):
+        rings(tmp_path / "none.gds", "ring")
+
+
+def test_unreadable_gds_fails(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02garbled")
+    result = subprocess.run([sys.executable, "-m", "alrik.rings", garbled, ROOT / "signoff/rings/ring.toml"],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 2
+    assert "garbled.gds" in result.stdout + result.stderr
+
+
+def test_netlists_written(built):
+    text = (built / "netlist/mirror_n.spice").read_text()
+    assert text.startswith("* mirror_n")
+    assert ".subckt mirror_n IN OUT VSS" in text
+
+
+def test_unknown_test_cell(tmp_path):
+    with pytest.raises(SystemExit):
+        testcells.main([str(tmp_path), "nokit_cell"])
+    assert list(tmp_path.iterdir()) == []

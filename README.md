@@ -1,0 +1,59 @@
+# alrik
+
+alrik is a Python library of IHP SG13G2 layout primitives built on klayout.db and the kit's SG13_dev PCells. Every primitive draws its layout and writes its own SPICE subcircuit, dummies included, so LVS compares like with like. The first block built from it will be xo32k, a pulse-injection 32.768 kHz crystal oscillator for the always-on domain of a wake-up receiver.
+
+```python
+from alrik import mirror, guard_ring
+
+core = mirror("sg13_lv_nmos", w=2.5, l=10.0, ratio=(2, 2), placement="common_centroid",
+              cascode=True, cascode_l=2.0, name="mirror_n_core")
+cell = guard_ring(around=core, tap="ptap", net="VSS", name="mirror_n")
+cell.write_gds("build/gds/mirror_n.gds")
+cell.write_spice("build/netlist/mirror_n.spice")
+```
+
+## What is built
+
+| Primitive | Module | Test cell |
+|---|---|---|
+| Mirror of sg13_lv_nmos or sg13_lv_pmos, with dummies, interdigitated or common-centroid, optional cascode | alrik/mirror.py | mirror_n, mirror_p |
+| Single transistor with its source on the rail | alrik/mirror.py | inside ring |
+| Guard ring, p+ around NMOS or n+ in n-well around PMOS | alrik/guard_ring.py | ring, and around both mirrors |
+
+The rings check (alrik/rings.py) is our own. It reads a GDS with KLayout and reports, for each device group listed in signoff/rings/, whether a closed ring of the right tap type encloses the group and is tied to the named net. We need it because the sign-off extraction gives R and C only.
+
+The other primitives, every xo32k cell and the hand-over views are not built yet. signoff/pending lists each of them.
+
+doc/primitives.rst describes the test cells, their benches and results. doc/design_review.rst keeps the design review of the xo32k plan, and doc/xo32k.rst the rules that the review set for the parts that are not built yet.
+
+## Tools
+
+The project needs the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2), KLayout's Python module (pip klayout, or $PYTHON_EXE), ngspice, Magic and Netgen, and the sign-off command `signoff` (see `signoff help`). signoff runs the kit's DRC and LVS, extracts parasitics, runs our benches on the extracted netlists at the locked corners and holds each figure against the specification in signoff/primitives.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+
+## Set-up
+
+Main job, which builds every layout and netlist from source into build/:
+
+```sh
+python3 -m pip install -e . && make
+```
+
+Tests, which build, run the unit tests, run the rings check, run `signoff run signoff/primitives.toml` whole and print signoff/pending:
+
+```sh
+python3 -m pip install -e ".[test]" && make test
+```
+
+`make test` fails when any of them fails. CI runs .ci/run, which installs the Python packages and calls `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| alrik/ | the primitive library, the test cells, the rings check and the benches (alrik/benches/) |
+| xo32k/ | crystal model and sizing code of the oscillator |
+| signoff/ | the sign-off configuration, the copied limits, the rings groups and signoff/pending |
+| tests/ | unit tests, our own inputs (tests/cases/), files from elsewhere (tests/fixtures/) and planted faults (tests/faults/) |
+| doc/ | design review and design notes |
+
+The specification files signoff/*.limits.toml are copies of the locked ones and are never edited.
