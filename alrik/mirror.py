@@ -48,23 +48,26 @@ def sequence(inputs, outputs, placement):
     return half + middle + half[::-1]
 
 
-def mirror(device, w, l, fingers=1, ratio=(1, 1), placement="interdigitated", cascode=False,
+def mirror(device, w, l, fingers=1, ratio=(1, 1), placement="interdigitated", series=1, cascode=False,
            cascode_w=None, cascode_l=None, name=None, layout=None):
-    """A mirror of ratio[0] input units and ratio[1] output units, each of `fingers` fingers of w x l.
+    """A mirror of ratio[0] input units and ratio[1] output units.
 
-    The ports are IN, OUT and the rail (VSS for NMOS, VDD for PMOS). With cascode, a second row
-    stacks a cascode device on every unit: the input side is a stacked diode pair, so both lower
-    devices see the same drain voltage.
+    A unit is `series` kit devices of `fingers` fingers of w x l, joined in series with one gate,
+    which gives a longer channel than the kit's 10 um. The ports are IN, OUT and the rail (VSS for
+    NMOS, VDD for PMOS). With cascode, a second row stacks a cascode unit on every unit and the
+    input side becomes a stacked diode pair, so both lower units see the same drain voltage.
     """
     check_device(device)
     check_size(device, "w", w, "w")
     check_size(device, "l", l, "l")
     check_fingers(device, "fingers", fingers)
+    if not isinstance(series, int) or isinstance(series, bool) or not 1 <= series <= 16:
+        raise ParameterError("series", series, "must be a whole number from 1 to 16")
     if (not isinstance(ratio, (tuple, list)) or len(ratio) != 2
             or not all(isinstance(count, int) and not isinstance(count, bool) and count >= 1 for count in ratio)):
         raise ParameterError("ratio", ratio, "must be two whole unit counts of 1 or more")
-    if sum(ratio) > 64:
-        raise ParameterError("ratio", ratio, "at most 64 units can be placed in one row")
+    if sum(ratio) * series > 64:
+        raise ParameterError("ratio", ratio, f"at most 64 devices fit in one row, and {series} make a unit")
     if placement not in PLACEMENTS:
         raise ParameterError("placement", placement, f"must be one of {', '.join(PLACEMENTS)}")
     cascode_w = w if cascode_w is None else cascode_w
@@ -72,26 +75,32 @@ def mirror(device, w, l, fingers=1, ratio=(1, 1), placement="interdigitated", ca
     if cascode:
         check_size(device, "cascode_w", cascode_w, "w")
         check_size(device, "cascode_l", cascode_l, "l")
-    order = sequence(ratio[0], ratio[1], placement)
+    order = sequence(ratio[0] * series, ratio[1] * series, placement)
 
     rail = "VSS" if kit.DEVICES[device]["kind"] == "n" else "VDD"
     layout = layout or new_layout()
     cell = layout.create_cell(unique_name(layout, name or f"mirror_{kit.DEVICES[device]['kind']}"))
     lower = {"A": "XA", "B": "XB"} if cascode else {"A": "IN", "B": "OUT"}
-    rows = [_row(device, w, l, fingers, order, rail, "M", drains=lower, sources={"A": rail, "B": rail},
+    rows = [_row(device, w, l, fingers, order, series, rail, "M", drains=lower, sources={"A": rail, "B": rail},
                  gate=lower["A"])]
     if cascode:
-        rows.append(_row(device, cascode_w, cascode_l, fingers, order, rail, "MC", drains={"A": "IN", "B": "OUT"},
-                         sources=lower, gate="IN"))
+        rows.append(_row(device, cascode_w, cascode_l, fingers, order, series, rail, "MC",
+                         drains={"A": "IN", "B": "OUT"}, sources=lower, gate="IN"))
     ports, devices = draw_rows(cell, rows, rail, ("IN", "OUT", rail))
     return Result(layout, cell, ports, devices, ("IN", "OUT", rail))
 
 
-def _row(device, w, l, fingers, order, rail, prefix, drains, sources, gate):
+def _row(device, w, l, fingers, order, series, rail, prefix, drains, sources, gate):
+    """Devices of a side are chained into units in the order they are placed."""
     slots = [Slot(f"{prefix}DL", device, w, l, fingers, dummy=True)]
+    placed = {"A": 0, "B": 0}
     for index, side in enumerate(order):
-        slots.append(Slot(f"{prefix}{side}{index}", device, w, l, fingers, source=sources[side],
-                          drain=drains[side], gate=gate))
+        unit, step = divmod(placed[side], series)
+        placed[side] += 1
+        chain = f"{prefix}{side}{unit}_"
+        source = sources[side] if step == 0 else f"{chain}{step}"
+        drain = drains[side] if step == series - 1 else f"{chain}{step + 1}"
+        slots.append(Slot(f"{prefix}{side}{index}", device, w, l, fingers, source=source, drain=drain, gate=gate))
     slots.append(Slot(f"{prefix}DR", device, w, l, fingers, dummy=True))
     return slots
 

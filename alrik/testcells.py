@@ -7,9 +7,9 @@ from pathlib import Path
 from . import assemble, guard_ring, mirror, new_layout, transistor
 
 # Sizes in um; the benches and doc/primitives.rst give the reasons
-MIRROR_N = dict(device="sg13_lv_nmos", w=2.5, l=10.0, fingers=1, ratio=(2, 2), placement="common_centroid",
-                cascode=True, cascode_w=2.5, cascode_l=2.0)
-MIRROR_P = dict(device="sg13_lv_pmos", w=2.0, l=8.0, fingers=1, ratio=(2, 2), placement="common_centroid")
+MIRROR_N = dict(device="sg13_lv_nmos", w=5.0, l=10.0, ratio=(1, 1), series=3, placement="interdigitated",
+                cascode=True, cascode_w=0.5, cascode_l=10.0)
+MIRROR_P = dict(device="sg13_lv_pmos", w=2.5, l=10.0, ratio=(2, 2), placement="common_centroid")
 
 
 def mirror_n():

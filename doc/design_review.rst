@@ -11,6 +11,9 @@ of the covering benches are not built yet, and every row says so where that is t
 First review
 ------------
 
+The figures of this review come from its spot simulations on single kit devices and on
+ideal-switch models of the crystal. Those decks are not kept in the repository.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 9 35 30 20
@@ -137,13 +140,13 @@ here until the part meets it.
        the next rising crossing and the peak pulse come asin((VDDL - A) / A) / ω = 1.04 us
        late (1.45 us at 1.9 pF). The planned benches start with no DC, so their peak pulse
        reads about 0 us, and their first peak clamp steps the pins by 26 mV rather than
-       52 mV, so the energy balance reads low.
+       52 mV, which makes the energy balance read low.
      - xo_tran, xo_pull and timing_mc start with the valley pulse's DC on the pins and on Cm,
        or measure the second injection. The nominal slicer delay is shortened by the shift,
        and its spread over load and ESR is taken from the 0.6 us PVT share.
      - Not built yet. Listed as cells:xo_slicer:valley_dc,
        study:timing_budget:valley_dc_spread, and with this reason on xo32k:spec:pulse_centre,
-       pulse_centre_ends, amplitude and frequency_pull.
+       pulse_centre_ends, amplitude, frequency_pull and centre_mismatch.
    * - DR12
      - major
      - One ramp against one tap cannot delay both crossings equally. For m = 3 it runs rail
@@ -174,8 +177,9 @@ here until the part meets it.
        pulse_centre and centre_mismatch and reaches 1.31 us at three sigma. A width of
        1.28 us with 4.9 % sigma passes both width rows and reaches 1.47 us against 1.3 us.
      - The specification's rows stay as they are. Our own binding rows hold the result at
-       every corner and supply end to the planned shares: centre within ±0.6 us and width
-       within 15 % of 1 us.
+       every corner and supply end to the planned shares, the centre within ±0.6 us and the
+       width within 0.85 to 1.13 us. The top is 1.13 us rather than 1.15 us because a 5 %
+       relative sigma on 1.15 us reaches 1.32 us.
      - Not built yet. Listed as study:timing_shares:pulse_centre_pvt,
        pulse_centre_ends_pvt, pulse_width_pvt and pulse_width_ends_pvt until the rows enter
        signoff/xo32k.toml with xo_tran and xo_pull.
@@ -183,7 +187,7 @@ here until the part meets it.
 How the second review's cases were worked
 -----------------------------------------
 
-DR11 was worked through by hand calculation and then run twice. A short ngspice deck of the
+DR11 was first worked as a hand calculation and then run twice. A short ngspice deck of the
 crystal model (2 pF from each pin to VSS, C0 across) with ideal switches as 1 us clamps,
 centred on the ideal peak and valley and started at a zero crossing with no DC, gave a
 27.0 mV step at the peak clamp and a 54.0 mV step at the valley clamp, left -27.0 mV on the

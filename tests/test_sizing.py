@@ -114,7 +114,7 @@ class _Pins:
         return self.dc - (self.charge if charge is None else charge) / self.cp
 
     def clamp(self, target):
-        # The motional charge holds across an ideal clamp, so only the DC moves.
+        # The voltage on Cm holds across an ideal clamp, so the DC and the AC part move together.
         held = self.dc + self.charge / self.cm
         self.dc = (self.cp * target + self.cm * held) / (self.cp + self.cm)
         self.charge = self.cm * (held - self.dc)

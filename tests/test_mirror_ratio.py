@@ -1,0 +1,68 @@
+"""The mirror benches against a second simulation of the output device alone."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from alrik import testcells
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice")
+
+
+def figure(text, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
+    if len(found) != 1:
+        raise AssertionError(f"{name} printed {len(found)} times")
+    return float(found[0])
+
+
+def ngspice(deck, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in sorted(MODELS.glob("osdi/*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder, timeout=300,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return done.stdout
+
+
+def bench_at_tt(bench, netlist, folder):
+    """The bench deck as signoff runs it at tt, with the schematic netlist of its cell."""
+    body = (ROOT / f"alrik/benches/{bench}.sp").read_text().split("\n", 1)[1]
+    header = (f"* {bench} at tt\n.lib {MODELS}/models/cornerMOSlv.lib mos_tt\n.temp 25\n.param vdd=0.9\n"
+              f".include {netlist}\n")
+    return figure(ngspice(header + body, folder), "ratio_error_pct")
+
+
+def single_device(deck, folder):
+    return figure(ngspice((CASES / deck).read_text(), folder), "single_ratio_error_pct")
+
+
+def test_mirror_n_bench_on_plain_mirror(tmp_path):
+    bench = bench_at_tt("mirror_n", CASES / "mirror_n_plain.spice", tmp_path / "bench")
+    single = single_device("mirror_n_plain_single.sp", tmp_path / "single")
+    assert single == pytest.approx(25.07, abs=0.5)
+    assert bench == pytest.approx(single, abs=0.2)
+
+
+def test_mirror_p_bench(tmp_path):
+    assert testcells.main([str(tmp_path), "mirror_p"]) == 0
+    bench = bench_at_tt("mirror_p", tmp_path / "netlist/mirror_p.spice", tmp_path / "bench")
+    single = single_device("mirror_p_single.sp", tmp_path / "single")
+    # Gate leakage of the two devices, 3 pA of the 10 nA, sets the bench 0.03 points lower
+    assert bench == pytest.approx(single - 0.033, abs=0.03)
+    assert 0.1 < single < 0.3
+
+
+def test_figure_missing_fails():
+    with pytest.raises(AssertionError):
+        figure("something else = 1\n", "ratio_error_pct")
+    with pytest.raises(ValueError):
+        figure("ratio_error_pct = garbled\n", "ratio_error_pct")
