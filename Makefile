@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD ?= build
 CELLS = mirror_n mirror_p ring
 
-.PHONY: all layouts unit rings signoff pending test clean
+.PHONY: all layouts unit rings signoff crossings pending test clean
 
 all: layouts
 
@@ -20,6 +20,11 @@ unit:
 
 signoff:
 	signoff run signoff/primitives.toml
+
+# Study outside CI: the mirror benches at the crossing corners, on the extracted netlists of the last run
+crossings:
+	signoff sim signoff/crossings.toml mirror_n mirror_p -j 2 --samples 0 --out $(BUILD)/crossings \
+	  --corner ss_cold_low,ff_hot_low,sf_cold_low,sf_hot_high,fs_cold_low,fs_hot_high,ff_cold_high,ss_hot_low
 
 pending:
 	@echo "Open items (signoff/pending):"
