@@ -1,6 +1,6 @@
 PYTHON ?= python3
 BUILD ?= build
-CELLS = mirror_n mirror_p ring
+CELLS = mirror_n mirror_p ring mirror_n_fingers mirror_p_cascode mirror_n_series mirror_p_narrow
 
 .PHONY: all layouts unit rings signoff crossings pending test clean
 

@@ -118,7 +118,9 @@ def draw_rows(cell, rows, rail, port_names):
                 rect(cell, "Metal1", offset + strips[0].left * dbu, pad_y - 0.13, offset + strips[-1].right * dbu, pad_y + 0.13)
 
             if kit.DEVICES[slot.device]["kind"] == "p":
-                extents.append((x, activ_bottom, x + width, activ_bottom + height))
+                implant = db.Region(device_cell.begin_shapes_rec(layer(layout, "pSD"))).bbox()
+                extents.append((activ_bottom, offset + implant.left * dbu, activ_bottom + implant.bottom * dbu,
+                                offset + implant.right * dbu, activ_bottom + implant.top * dbu))
             row_top = max(row_top, pad_y + 0.15)
             devices.append(_device(slot, rail))
             x += width + SLOT_GAP
@@ -159,11 +161,11 @@ def draw_rows(cell, rows, rail, port_names):
             ports.append(Port(net, "Metal2", box))
 
     # Wells and implants over p rows
-    for row_bottom in sorted({y0 for _, y0, _, _ in extents}):
-        boxes = [extent for extent in extents if extent[1] == row_bottom]
-        x0, x1 = min(box[0] for box in boxes), max(box[2] for box in boxes)
-        y1 = max(box[3] for box in boxes)
-        rect(cell, "pSD", x0 - 0.18, row_bottom - 0.3, x1 + 0.18, y1 + 0.3)
+    # One implant box over each p row, so that no notch is left between devices
+    for row_bottom in sorted({extent[0] for extent in extents}):
+        boxes = [extent[1:] for extent in extents if extent[0] == row_bottom]
+        rect(cell, "pSD", min(box[0] for box in boxes), min(box[1] for box in boxes),
+             max(box[2] for box in boxes), max(box[3] for box in boxes))
     if extents:
         bbox = cell.bbox()
         rect(cell, "NWell", bbox.left * dbu - 0.31, bbox.bottom * dbu - 0.31, bbox.right * dbu + 0.31, bbox.top * dbu + 0.31)

@@ -20,6 +20,22 @@ def mirror_p():
     return guard_ring(mirror(name="mirror_p_core", **MIRROR_P), tap="ntap", net="VDD", name="mirror_p")
 
 
+# Options the two mirrors above leave out, kept clean in DRC and LVS
+VARIANTS = {
+    "mirror_n_fingers": (dict(device="sg13_lv_nmos", w=0.15, l=0.13, fingers=4, ratio=(1, 4)), "ptap", "VSS"),
+    "mirror_p_cascode": (dict(device="sg13_lv_pmos", w=1.0, l=0.5, fingers=2, ratio=(2, 2),
+                              placement="common_centroid", cascode=True), "ntap", "VDD"),
+    "mirror_n_series": (dict(device="sg13_lv_nmos", w=0.3, l=0.13, ratio=(1, 1), series=2, cascode=True,
+                             cascode_w=0.15), "ptap", "VSS"),
+    "mirror_p_narrow": (dict(device="sg13_lv_pmos", w=0.15, l=0.13, fingers=3, ratio=(3, 1)), "ntap", "VDD"),
+}
+
+
+def variant(name):
+    settings, tap, net = VARIANTS[name]
+    return guard_ring(mirror(name=f"{name}_core", **settings), tap=tap, net=net, name=name)
+
+
 def ring():
     layout = new_layout()
     inner_n = guard_ring(transistor("sg13_lv_nmos", w=1.0, l=1.0, name="ring_nmos", layout=layout),
@@ -33,6 +49,7 @@ def ring():
 
 
 CELLS = {"mirror_n": mirror_n, "mirror_p": mirror_p, "ring": ring}
+CELLS.update({name: (lambda name=name: variant(name)) for name in VARIANTS})
 
 
 def main(argv=None):

@@ -16,7 +16,7 @@ cell.write_spice("build/netlist/mirror_n.spice")
 
 | Primitive | Module | Test cell |
 |---|---|---|
-| Mirror of sg13_lv_nmos or sg13_lv_pmos, with dummies, interdigitated or common-centroid, optional cascode | alrik/mirror.py | mirror_n, mirror_p |
+| Mirror of sg13_lv_nmos or sg13_lv_pmos, with dummies, interdigitated or common-centroid, series units, optional cascode | alrik/mirror.py | mirror_n, mirror_p, and four cells of other sizes and options |
 | Single transistor with its source on the rail | alrik/mirror.py | inside ring |
 | Guard ring, p+ around NMOS or n+ in n-well around PMOS | alrik/guard_ring.py | ring, and around both mirrors |
 
