@@ -130,28 +130,36 @@ class Chip:
     def __init__(self, layout, top):
         names = ("Activ", "GatPoly", "pSD", "NWell", "Cont", "Metal1", "Metal1.pin", "Via1", "Metal2", "Metal2.pin")
         layer = {name: shapes(layout, top, name) for name in names}
-        activ, poly, psd = layer["Activ"], layer["GatPoly"], layer["pSD"]
+        activ, poly = layer["Activ"], layer["GatPoly"]
+        self.activ, self.psd = activ.merged(), layer["pSD"]
         self.nwell, self.cont = layer["NWell"], layer["Cont"]
+        inside, outside = activ & self.nwell, activ - self.nwell
+        tap_diffusion = {"ptap": outside & self.psd, "ntap": inside - self.psd}
 
         # taps
         # GatPoly is not cut out before the merge, because the cut would leave a hole around a
         # gate that crosses the ring. A tap that carries GatPoly is set aside instead.
         self.taps, self.spoiled = {}, {}
-        for tap, region in (("ptap", (activ & psd) - self.nwell), ("ntap", (activ & self.nwell) - psd)):
+        for tap, region in tap_diffusion.items():
             region = region.merged()
             self.taps[tap] = region.not_overlapping(poly)
             self.spoiled[tap] = region.overlapping(poly)
 
         # conductors
-        self.diffusion = {"ptap": (activ & psd) - poly, "ntap": activ - psd - poly}
+        # Source and drain diffusion is a conductor of its own, apart from the taps, even where
+        # the two touch across the NWell edge. A ring butted against a PMOS source would
+        # otherwise take the source net through the diffusion.
+        self.diffusion = {tap: region - poly for tap, region in tap_diffusion.items()}
+        source_drain = [(inside & self.psd) - poly, outside - self.psd - poly]
+        diffusion = [*self.diffusion.values(), *source_drain]
         metal1 = layer["Metal1"] + layer["Metal1.pin"]
         metal2 = layer["Metal2"] + layer["Metal2.pin"]
         via1 = layer["Via1"]
         self.l2n = db.LayoutToNetlist(top.name, layout.dbu)
-        for number, region in enumerate([*self.diffusion.values(), poly, self.cont, metal1, via1, metal2]):
+        for number, region in enumerate([*diffusion, poly, self.cont, metal1, via1, metal2]):
             self.l2n.register(region, f"conductor{number}")
             self.l2n.connect(region)
-        for region in (*self.diffusion.values(), poly, metal1):
+        for region in (*diffusion, poly, metal1):
             self.l2n.connect(self.cont, region)
         for region in (metal1, metal2):
             self.l2n.connect(via1, region)
@@ -172,36 +180,43 @@ class Chip:
         return None if net is None else net.cluster_id
 
 
-def judge(chip, group, gates):
+def judge(chip, group, activ, gates):
     tap, net = group["tap"], group["net"]
     other = "ntap" if tap == "ptap" else "ptap"
 
     # device type
     if tap == "ptap" and not (gates & chip.nwell).is_empty():
         return "FAIL", "gates in NWell (PMOS), a ptap ring guards NMOS"
+    if tap == "ptap" and not (gates & chip.psd).is_empty():
+        return "FAIL", "gates under pSD, a ptap ring guards NMOS"
     if tap == "ntap" and not (gates - chip.nwell).is_empty():
         return "FAIL", "gates outside NWell (NMOS), an ntap ring guards PMOS"
+    if tap == "ntap" and not (gates - chip.psd).is_empty():
+        return "FAIL", "gates without pSD, an ntap ring guards PMOS"
 
     # enclosure
-    box = gates.bbox()
+    # The devices are taken as every merged Activ polygon they touch. A source or drain butted
+    # against the ring then brings the ring along and cannot sit inside its hole.
+    devices = chip.activ.interacting(activ)
+    box = devices.bbox()
     rings, reach, gap = [], False, False
     for polygon in chip.taps[tap].each():
         if not polygon.bbox().overlaps(box):
             continue
         holes = holes_of(polygon)
-        if any((gates - hole).is_empty() for hole in holes):
+        if any((devices - hole).is_empty() for hole in holes):
             rings.append(polygon)
-        elif any(not (gates & hole).is_empty() for hole in holes):
+        elif any(not (devices & hole).is_empty() for hole in holes):
             reach = True
         elif box.inside(polygon.bbox()):
             gap = True
     if not rings:
         if reach:
-            return "FAIL", f"devices reach outside the {tap} ring"
+            return "FAIL", f"devices touch the {tap} ring or reach outside it"
         if any(polygon.bbox().overlaps(box) for polygon in chip.spoiled[tap].each()):
             return "FAIL", f"GatPoly lies on the {tap} ring"
         for polygon in chip.taps[other].each():
-            if any((gates - hole).is_empty() for hole in holes_of(polygon)):
+            if any((devices - hole).is_empty() for hole in holes_of(polygon)):
                 return "FAIL", f"devices sit in an {other} ring, the group needs {tap}"
         if gap:
             return "FAIL", f"{tap} ring around the devices is not closed"
@@ -237,14 +252,15 @@ def check_rings(gds_path, groups, top=None):
         cell = layout.cell(name)
         if cell is None:
             raise RingCheckError(f"{gds_path}: group cell {name!r} is not in the layout")
-        gates = shapes(layout, cell, "Activ") & shapes(layout, cell, "GatPoly")
+        activ = shapes(layout, cell, "Activ")
+        gates = activ & shapes(layout, cell, "GatPoly")
         if gates.is_empty():
             raise RingCheckError(f"{gds_path}: group cell {name!r} has no MOS gate")
         found = placements(layout, top_cell, cell)
         if not found:
             raise RingCheckError(f"{gds_path}: group cell {name!r} has no instance under {top_cell.name}")
         for index, trans in enumerate(found):
-            status, reason = judge(chip, group, gates.transformed(trans))
+            status, reason = judge(chip, group, activ.transformed(trans), gates.transformed(trans))
             location = (trans.disp.x * layout.dbu, trans.disp.y * layout.dbu)
             records.append(Record(number, name, index, location, status, reason))
     return records

@@ -25,6 +25,7 @@ class Group:
 
     cell: str = "mirror_n_core"
     kind: str = "n"
+    implant: str = ""
     tap: str = ""
     origin: tuple = (0.0, 0.0)
     rotation: int = 0
@@ -43,6 +44,7 @@ class Group:
     width: float = 0.5
 
     def __post_init__(self):
+        self.implant = self.implant or self.kind
         self.tap = self.tap or ("ptap" if self.kind == "n" else "ntap")
         self.label_layer = self.label_layer or (METAL2_TEXT if self.metal2 else METAL1_TEXT)
 
@@ -106,7 +108,7 @@ def draw_ring(layout, cell, group):
 def draw_group(layout, top, group):
     core = layout.create_cell(group.cell)
     for x in group.fingers:
-        draw_device(layout, core, group.kind, x)
+        draw_device(layout, core, group.implant, x)
 
     holder = layout.create_cell(group.cell + "_ring")
     for x, y in group.places:
@@ -265,6 +267,13 @@ def test_ptap_group_on_pmos_fails(tmp_path):
     assert "PMOS" in records[0].reason
 
 
+@pytest.mark.parametrize("maker, implant, group", [(nmos, "p", NMOS), (pmos, "n", PMOS)])
+def test_device_implant_decides_type(tmp_path, maker, implant, group):
+    records = check_rings(draw(tmp_path / "implant.gds", maker(implant=implant)), [group])
+    assert statuses(records) == ["FAIL"]
+    assert "pSD" in records[0].reason
+
+
 def test_nmos_in_ntap_ring_fails(tmp_path):
     records = check_rings(draw(tmp_path / "wrong.gds", nmos(tap="ntap")), [NMOS])
     assert statuses(records) == ["FAIL"]
@@ -304,6 +313,35 @@ def test_either_of_two_rings_may_carry_the_net(tmp_path, inner, outer, status):
     draw_ring(layout, layout.cell("mirror_n_core_ring"), nmos(half=5.0, label=outer))
     layout.write(str(tmp_path / "two.gds"))
     assert statuses(check_rings(tmp_path / "two.gds", [NMOS])) == [status]
+
+
+@pytest.mark.parametrize("label, status", [("", "FAIL"), ("VSS", "PASS")])
+def test_ring_is_not_tied_through_butted_pmos(tmp_path, label, status):
+    # The PMOS source butts the right side of the ring at x = 3.5 and carries the VSS label
+    layout = db.Layout()
+    layout.read(str(draw(tmp_path / "one.gds", nmos(label=label))))
+    holder = layout.cell("mirror_n_core_ring")
+    draw_device(layout, holder, "p", 3.9)
+    holder.shapes(layout.layer(*NWELL)).insert(box(3.5, -1.5, 5.5, 1.5))
+    holder.shapes(layout.layer(*CONT)).insert(box(3.57, -0.08, 3.73, 0.08))
+    holder.shapes(layout.layer(*METAL1)).insert(box(3.55, -0.4, 3.75, 0.4))
+    holder.shapes(layout.layer(*METAL1_TEXT)).insert(db.DText("VSS", db.DTrans(db.DVector(3.65, 0))))
+    layout.write(str(tmp_path / "butted.gds"))
+
+    records = check_rings(tmp_path / "butted.gds", [NMOS])
+    assert statuses(records) == [status]
+
+
+@pytest.mark.parametrize("x, y, status", [
+    (0.0, -3.5, "PASS"), (0.0, -3.0, "PASS"), (-3.5, -3.5, "PASS"), (0.0, -3.51, "FAIL")])
+def test_label_on_metal_edge(tmp_path, x, y, status):
+    # the bottom side of the ring metal spans y -3.5 to -3.0
+    layout = db.Layout()
+    layout.read(str(draw(tmp_path / "bare.gds", nmos(label=""))))
+    holder = layout.cell("mirror_n_core_ring")
+    holder.shapes(layout.layer(*METAL1_TEXT)).insert(db.DText("VSS", db.DTrans(db.DVector(x, y))))
+    layout.write(str(tmp_path / "edge.gds"))
+    assert statuses(check_rings(tmp_path / "edge.gds", [NMOS])) == [status]
 
 
 def test_ring_without_cont_fails(tmp_path):
@@ -370,6 +408,16 @@ def test_pair_partly_outside_fails(tmp_path):
     records = check_rings(gds, [NMOS])
     assert statuses(records) == ["FAIL"]
     assert "outside" in records[0].reason
+
+
+@pytest.mark.parametrize("maker, group", [(nmos, NMOS), (pmos, PMOS)])
+@pytest.mark.parametrize("shift, status", [(2.599, "PASS"), (2.6, "FAIL"), (2.7, "FAIL")])
+def test_source_drain_at_ring_edge(tmp_path, maker, group, shift, status):
+    # Activ reaches 0.4 right of the device centre but the gate only 0.1, the hole ends at 3.0
+    records = check_rings(draw(tmp_path / "drain.gds", maker(places=((shift, 0.0),))), [group])
+    assert statuses(records) == [status]
+    if status == "FAIL":
+        assert "outside" in records[0].reason
 
 
 @pytest.mark.parametrize("shift, status", [(2.319, "PASS"), (2.321, "FAIL")])
