@@ -105,23 +105,29 @@ def rect(cell, name, left, bottom, right, top):
     return box
 
 
-def cut_positions(start, stop, size, space):
-    """Centres of as many cuts of `size` as fit in [start, stop] at `space`, centred as a group."""
-    count = max(0, math.floor((stop - start - size) / (size + space) + 1e-9) + 1)
+def cut_positions(start, stop, size, space, grid=0.005):
+    """Lower edges of as many cuts of `size` as fit in [start, stop] at `space`, centred on the grid.
+
+    Work in whole grid steps, because snapping each cut on its own can round neighbours
+    apart in opposite directions and break the spacing rule by one step.
+    """
+    def steps(value):
+        return int(round(value / grid))
+
+    low, high, width, pitch = steps(start), steps(stop), steps(size), steps(size) + steps(space)
+    count = max(0, (high - low - width) // pitch + 1)
     if count == 0:
         return []
-    span = count * size + (count - 1) * space
-    first = start + (stop - start - span) / 2 + size / 2
-    return [first + i * (size + space) for i in range(count)]
+    first = low + (high - low - (count - 1) * pitch - width) // 2
+    return [round((first + i * pitch) * grid, 6) for i in range(count)]
 
 
 def contacts(cell, left, bottom, right, top):
-    """Cont cuts filling a box, on the kit's grid of 5 nm."""
+    """Cont cuts filling a box."""
     size, space = rule("cont_size"), rule("cont_space")
     for x in cut_positions(left, right, size, space):
         for y in cut_positions(bottom, top, size, space):
-            x0, y0 = snap(x - size / 2), snap(y - size / 2)
-            rect(cell, "Cont", x0, y0, x0 + size, y0 + size)
+            rect(cell, "Cont", x, y, x + size, y + size)
 
 
 def via1(cell, x, y):

@@ -60,7 +60,7 @@ def draw_rows(cell, rows, rail, port_names):
     dbu = layout.dbu
     cache = {}
     tracks = []  # (net, y)
-    pending = []  # (x, net, y_from) strips and gate stems still to reach their track
+    pending = []  # (x, net, y from, y of track) strips and gate stems still to reach their track
     devices = []
     extents = []
     y = 0.0
@@ -87,7 +87,6 @@ def draw_rows(cell, rows, rail, port_names):
             left = min(box.left for box in activ) * dbu
             cell.insert(db.CellInstArray(device_cell.cell_index(), db.Trans(um(x - left), um(activ_bottom))))
             width = max(box.right for box in activ) * dbu - left
-            height = slot.w
             offset = x - left
 
             strips = sorted(_boxes(device_cell, "Metal1"), key=lambda box: box.left)
@@ -99,7 +98,7 @@ def draw_rows(cell, rows, rail, port_names):
 
             gates = sorted(_boxes(device_cell, "GatPoly"), key=lambda box: box.left)
             gates = [box for i, box in enumerate(gates) if i == 0 or box.left != gates[i - 1].left]
-            pad_y = activ_bottom + height + rule("poly_endcap") + 0.3
+            pad_y = activ_bottom + max(gate.top for gate in gates) * dbu + 0.3
             for gate in gates:
                 centre = offset + gate.center().x * dbu
                 half = max(gate.width() * dbu, 0.3) / 2
@@ -160,8 +159,7 @@ def draw_rows(cell, rows, rail, port_names):
         if net in port_names and all(port.name != net for port in ports):
             ports.append(Port(net, "Metal2", box))
 
-    # Wells and implants over p rows
-    # One implant box over each p row, so that no notch is left between devices
+    # One implant box over each p row, so that no notch is left between devices, then the well
     for row_bottom in sorted({extent[0] for extent in extents}):
         boxes = [extent[1:] for extent in extents if extent[0] == row_bottom]
         rect(cell, "pSD", min(box[0] for box in boxes), min(box[1] for box in boxes),

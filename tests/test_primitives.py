@@ -171,3 +171,26 @@ def test_ports_on_metal(tmp_path):
     result = build(tmp_path, device="sg13_lv_pmos", w=1.0, l=1.0)
     assert {port.name for port in result.ports} == {"IN", "OUT", "VDD"}
     assert all(port.layer == "Metal2" for port in result.ports)
+
+
+# Contact rows on the grid
+
+def test_cut_positions_keep_spacing_off_grid():
+    from alrik.core import cut_positions
+
+    for start in [0.0, 0.0025, 1.2375, -2.6975, 3.3333]:
+        cuts = cut_positions(start, start + 5.0, 0.16, 0.18)
+        assert len(cuts) == 15
+        gaps = [round(b - a - 0.16, 6) for a, b in zip(cuts, cuts[1:])]
+        assert min(gaps) >= 0.18
+        assert all(abs(cut / 0.005 - round(cut / 0.005)) < 1e-6 for cut in cuts)
+        assert cuts[0] >= start - 0.0025 and cuts[-1] + 0.16 <= start + 5.0 + 0.0025
+
+
+def test_cut_positions_limits():
+    from alrik.core import cut_positions
+
+    assert cut_positions(0.0, 0.155, 0.16, 0.18) == []
+    assert cut_positions(0.0, 0.16, 0.16, 0.18) == [0.0]
+    assert len(cut_positions(0.0, 0.495, 0.16, 0.18)) == 1
+    assert len(cut_positions(0.0, 0.5, 0.16, 0.18)) == 2
