@@ -89,16 +89,16 @@ Test cells
 
    * - mirror_n_fingers
      - sg13_lv_nmos, 1:4, 0.15 um x 0.13 um with four fingers, interdigitated
-     - 198 um2
+     - 200 um2
    * - mirror_p_cascode
      - sg13_lv_pmos, 2:2 with cascode, 1 um x 0.5 um with two fingers, common-centroid
      - 401 um2
    * - mirror_n_series
      - sg13_lv_nmos, 1:1, two 0.3 um x 0.13 um devices in series, cascode of 0.15 um
-     - 264 um2
+     - 265 um2
    * - mirror_p_narrow
      - sg13_lv_pmos, 3:1, 0.15 um x 0.13 um with three fingers
-     - 178 um2
+     - 180 um2
 
 The last four cells have no bench. They keep the smallest sizes and the options that the two
 mirrors leave out clean in DRC, LVS and the rings check. The areas are signoff's figures of the
