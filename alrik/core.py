@@ -1,7 +1,6 @@
 """Results, ports, netlists and the small drawing steps every primitive uses."""
 
 import dataclasses
-import math
 from pathlib import Path
 
 import klayout.db as db

@@ -58,6 +58,10 @@ def draw_rows(cell, rows, rail, port_names):
     """
     layout = cell.layout()
     dbu = layout.dbu
+    cont = rule("cont_size") / 2
+    poly_pad = cont + rule("cont_poly_enclosure")
+    metal_pad = cont + rule("metal1_cont_endcap")
+    strip_half = rule("metal1_width") / 2
     cache = {}
     tracks = []  # (net, y)
     pending = []  # (x, net, y from, y of track) strips and gate stems still to reach their track
@@ -101,26 +105,28 @@ def draw_rows(cell, rows, rail, port_names):
             pad_y = activ_bottom + max(gate.top for gate in gates) * dbu + 0.3
             for gate in gates:
                 centre = offset + gate.center().x * dbu
-                half = max(gate.width() * dbu, 0.3) / 2
+                half = max(gate.width() * dbu / 2, poly_pad)
                 rect(cell, "GatPoly", offset + gate.left * dbu, activ_bottom + gate.top * dbu - 0.01,
-                     offset + gate.right * dbu, pad_y + 0.15)
-                rect(cell, "GatPoly", centre - half, pad_y - 0.15, centre + half, pad_y + 0.15)
-                contacts(cell, centre - 0.08, pad_y - 0.08, centre + 0.08, pad_y + 0.08)
-                rect(cell, "Metal1", centre - 0.13, pad_y - 0.13, centre + 0.13, pad_y + 0.13)
+                     offset + gate.right * dbu, pad_y + poly_pad)
+                rect(cell, "GatPoly", centre - half, pad_y - poly_pad, centre + half, pad_y + poly_pad)
+                contacts(cell, centre - cont, pad_y - cont, centre + cont, pad_y + cont)
+                rect(cell, "Metal1", centre - metal_pad, pad_y - metal_pad, centre + metal_pad, pad_y + metal_pad)
                 if not slot.dummy:
                     gate_stems.append((centre, slot.gate, pad_y))
             if slot.dummy:
                 # Strips and gate pads of a dummy are joined above its active area.
                 for strip in strips:
                     centre = offset + strip.center().x * dbu
-                    rect(cell, "Metal1", centre - 0.08, activ_bottom + strip.top * dbu - 0.01, centre + 0.08, pad_y)
-                rect(cell, "Metal1", offset + strips[0].left * dbu, pad_y - 0.13, offset + strips[-1].right * dbu, pad_y + 0.13)
+                    rect(cell, "Metal1", centre - strip_half, activ_bottom + strip.top * dbu - 0.01, centre + strip_half,
+                         pad_y)
+                rect(cell, "Metal1", offset + strips[0].left * dbu, pad_y - metal_pad, offset + strips[-1].right * dbu,
+                     pad_y + metal_pad)
 
             if kit.DEVICES[slot.device]["kind"] == "p":
                 implant = db.Region(device_cell.begin_shapes_rec(layer(layout, "pSD"))).bbox()
                 extents.append((activ_bottom, offset + implant.left * dbu, activ_bottom + implant.bottom * dbu,
                                 offset + implant.right * dbu, activ_bottom + implant.top * dbu))
-            row_top = max(row_top, pad_y + 0.15)
+            row_top = max(row_top, pad_y + poly_pad)
             devices.append(_device(slot, rail))
             x += width + SLOT_GAP
 
@@ -137,7 +143,7 @@ def draw_rows(cell, rows, rail, port_names):
     right = 0.0
     for centre, net, start, track_y in pending:
         low, high = sorted((start, track_y))
-        rect(cell, "Metal1", centre - 0.08, low, centre + 0.08, high)
+        rect(cell, "Metal1", centre - strip_half, low, centre + strip_half, high)
         via1(cell, centre, track_y)
         right = max(right, centre + 0.5)
 

@@ -7,7 +7,9 @@ import sys
 
 import klayout.db as db
 
-RING_LAYERS = [(1, 0), (14, 0), (31, 0), (6, 0), (8, 0)]
+from alrik.kit import LAYERS
+
+RING_LAYERS = [LAYERS[name] for name in ("Activ", "pSD", "NWell", "Cont", "Metal1")]
 
 
 def damage(path, cells, gap=False, out=None):
