@@ -39,8 +39,9 @@ def test_critical_gm_includes_c0():
     assert full * 1e9 == pytest.approx(66, rel=1e-2)
 
 
-def test_critical_gm_without_c0_is_the_known_mistake():
-    bare = sizing.critical_gm(DESIGN, 2e-12, 2e-12, with_c0=False)
+def test_critical_gm_is_not_the_formula_without_c0():
+    # The known mistake (DR10) leaves C0 out and gives 11.9 nS, so the sizing must sit far above it
+    bare = DESIGN.omega**2 * DESIGN.rm * 2e-12 * 2e-12
     full = sizing.critical_gm(DESIGN, 2e-12, 2e-12)
     assert bare * 1e9 == pytest.approx(11.869, rel=1e-4)
     assert full / bare == pytest.approx((1 + 1.35 / 1.0) ** 2, rel=1e-9)

@@ -75,13 +75,12 @@ def injection_amplitude(crystal, vddl=VDDL, divide=DIVIDE):
     return vddl / (1 + loss)
 
 
-def critical_gm(crystal, c1, c2, with_c0=True):
+def critical_gm(crystal, c1, c2):
     """Pierce transconductance at which the loop just oscillates, pin capacitances c1 and c2."""
     c1 = _positive("c1", c1)
     c2 = _positive("c2", c2)
     series = c1 * c2 / (c1 + c2)
-    c0_term = crystal.c0 / series if with_c0 else 0.0
-    return crystal.omega**2 * crystal.rm * c1 * c2 * (1 + c0_term) ** 2
+    return crystal.omega**2 * crystal.rm * c1 * c2 * (1 + crystal.c0 / series) ** 2
 
 
 def valley_dc(amplitude, vddl=VDDL):
