@@ -1,6 +1,7 @@
 """Results, ports, netlists and the small drawing steps every primitive uses."""
 
 import dataclasses
+import math
 from pathlib import Path
 
 import klayout.db as db
@@ -26,12 +27,13 @@ class Port:
 
 @dataclasses.dataclass(frozen=True)
 class Device:
-    """One kit device of the netlist; terminals in the model's order (d g s b)."""
+    """One kit device of the netlist; terminals in the model's order (d g s b), centre in um."""
 
     name: str
     model: str
     terminals: tuple
     params: dict
+    centre: tuple = None
 
 
 @dataclasses.dataclass
@@ -104,12 +106,14 @@ def rect(cell, name, left, bottom, right, top):
     return box
 
 
-def cut_positions(start, stop, size, space, grid=0.005):
+def cut_positions(start, stop, size, space, grid=None):
     """Lower edges of as many cuts of `size` as fit in [start, stop] at `space`, centred on the grid.
 
     Work in whole grid steps, because snapping each cut on its own can round neighbours
     apart in opposite directions and break the spacing rule by one step.
     """
+    grid = grid or rule("grid")
+
     def steps(value):
         return int(round(value / grid))
 
@@ -140,8 +144,15 @@ def via1(cell, x, y):
     rect(cell, "Metal2", x - metal2, y - metal2, x + metal2, y + metal2)
 
 
-def snap(value, grid=0.005):
+def snap(value, grid=None):
+    grid = grid or rule("grid")
     return round(round(value / grid) * grid, 6)
+
+
+def snap_up(value, grid=None):
+    """Up to the next grid point, for a spacing that must not shrink."""
+    grid = grid or rule("grid")
+    return round(math.ceil(value / grid - 1e-6) * grid, 6)
 
 
 def label(cell, name, layer_name, box):
@@ -174,5 +185,6 @@ def assemble(name, parts, layout):
                 order.append(net)
         for device in part.devices:
             terminals = tuple(mapping.get(net, f"p{index}_{net}") for net in device.terminals)
-            devices.append(Device(f"{device.name}_{index}", device.model, terminals, device.params))
+            centre = None if device.centre is None else (device.centre[0] + dx, device.centre[1] + dy)
+            devices.append(Device(f"{device.name}_{index}", device.model, terminals, device.params, centre))
     return Result(layout, cell, ports, devices, tuple(order))

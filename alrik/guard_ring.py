@@ -6,12 +6,17 @@ import klayout.db as db
 
 from . import kit
 from .core import ParameterError, Port, Result, contacts, rect, snap, unique_name, via1
+from .devices import check_grid, check_number
 
 TAPS = {"ptap": "n", "ntap": "p"}
 
+# Keeps the ring's implant and well clear of the devices' implant, well and thick oxide
+MIN_CLEARANCE = 0.5
+IMPLANT_MARGIN = 0.1
+
 
 def guard_ring(around, tap="ptap", net="VSS", clearance=1.0, width=0.4, name=None):
-    """Places `around` in a new cell inside a closed ring tied to `net`.
+    """Places `around` in a new cell inside a closed ring tied to `net`, the bulk of its devices.
 
     Where `net` is a Metal2 port of `around` (its rail), the ring is joined to that track.
     Otherwise the ring carries the port itself on Metal1.
@@ -20,14 +25,17 @@ def guard_ring(around, tap="ptap", net="VSS", clearance=1.0, width=0.4, name=Non
         raise ParameterError("tap", tap, f"must be one of {', '.join(TAPS)}")
     if not isinstance(net, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", net):
         raise ParameterError("net", net, "must be a plain net name")
+    if not around.devices:
+        raise ParameterError("around", around.name, "holds no device, so there is nothing to guard")
     kinds = {kit.DEVICES[device.model]["kind"] for device in around.devices}
     if kinds - {TAPS[tap]}:
         raise ParameterError("tap", tap, f"{tap} rings hold {TAPS[tap]}-type devices only")
+    bulks = sorted({device.terminals[3] for device in around.devices})
+    if bulks != [net]:
+        raise ParameterError("net", net, f"must be the bulk of the enclosed devices ({', '.join(bulks)})")
     least = kit.rule("cont_size") + 2 * kit.rule("cont_activ_enclosure")
-    if not isinstance(width, (int, float)) or width < least:
-        raise ParameterError("width", width, f"must be at least {least} um to hold a contact row")
-    if not isinstance(clearance, (int, float)) or clearance < 0.5:
-        raise ParameterError("clearance", clearance, "must be at least 0.5 um")
+    check_grid("width", check_number("width", width, low=least))
+    check_grid("clearance", check_number("clearance", clearance, low=MIN_CLEARANCE))
 
     layout = around.layout
     cell = layout.create_cell(unique_name(layout, name or f"{around.name}_ring"))
@@ -43,7 +51,7 @@ def guard_ring(around, tap="ptap", net="VSS", clearance=1.0, width=0.4, name=Non
         rect(cell, "Activ", *band)
         rect(cell, "Metal1", *band)
     if tap == "ptap":
-        margin = 0.1
+        margin = IMPLANT_MARGIN
         for left, bottom, right, top in bands:
             rect(cell, "pSD", left - margin, bottom - margin, right + margin, top + margin)
     else:
@@ -66,7 +74,7 @@ def guard_ring(around, tap="ptap", net="VSS", clearance=1.0, width=0.4, name=Non
     if rail is not None:
         box = rail.box.to_dtype(layout.dbu)
         tie_x = x0 + width / 2
-        rect(cell, "Metal2", tie_x - 0.15, box.bottom, box.left + 0.01, box.top)
+        rect(cell, "Metal2", tie_x - (box.top - box.bottom) / 2, box.bottom, box.left, box.top)
         via1(cell, tie_x, (box.bottom + box.top) / 2)
     else:
         ports.append(Port(net, "Metal1", db.Box(kit.um(x0), kit.um(y0), kit.um(x1), kit.um(y0 + width))))

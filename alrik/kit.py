@@ -27,6 +27,7 @@ LAYERS = {
     "Via1": (19, 0),
     "NWell": (31, 0),
     "nBuLay": (32, 0),
+    "ThickGateOx": (44, 0),
 }
 
 # Kit rule names (sg13g2_tech.json) behind the values the primitives use
@@ -41,12 +42,28 @@ RULES = {
     "metal1_via1_endcap": "V1_c1",
     "metal2_via1_endcap": "Vn_c1",
     "poly_endcap": "Gat_c",
+    "poly_space": "Gat_b",
+    "poly_activ_space": "Gat_d",
+    "cont_poly_activ_space": "Cnt_e",
+    "metal1_space": "M1_b",
+    "metal1_area": "M1_d",
+    "via1_space": "V1_b",
+    "metal2_space": "Mn_b",
+    "metal2_area": "Mn_d",
+    "activ_space": "Act_b",
     "nwell_activ_enclosure": "NW_c",
+    "nwell_thick_activ_enclosure": "NW_c1",
+    "thick_oxide_space": "TGO_e",
+    "psd_space": "pSD_b",
+    "grid": "grid",
 }
 
+# The four MOS families of the kit. prefix names the PCell's limits in the tech table.
 DEVICES = {
-    "sg13_lv_nmos": {"pcell": "nmos", "prefix": "nmos", "kind": "n"},
-    "sg13_lv_pmos": {"pcell": "pmos", "prefix": "pmos", "kind": "p"},
+    "sg13_lv_nmos": {"pcell": "nmos", "prefix": "nmos", "kind": "n", "thick": False},
+    "sg13_lv_pmos": {"pcell": "pmos", "prefix": "pmos", "kind": "p", "thick": False},
+    "sg13_hv_nmos": {"pcell": "nmosHV", "prefix": "nmosHV", "kind": "n", "thick": True},
+    "sg13_hv_pmos": {"pcell": "pmosHV", "prefix": "pmosHV", "kind": "p", "thick": True},
 }
 
 
@@ -86,7 +103,11 @@ def rule(name):
 
 
 def device_limits(device):
-    """{'min_w', 'max_w', 'min_l', 'max_l', 'max_fingers'} in um, from the kit's PCell table."""
+    """{'min_w', 'max_w', 'min_l', 'max_l', 'max_fingers'} in um, from the kit's PCell table.
+
+    The widths are per finger: the model hands w / ng to PSP as the finger width, and its
+    stated range of 0.15 to 10 um (0.3 to 10 um for hv) is for that finger.
+    """
     prefix = DEVICES[device]["prefix"]
     params = tech_params()
     return {

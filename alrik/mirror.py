@@ -1,35 +1,14 @@
-"""Current mirror of sg13_lv_nmos or sg13_lv_pmos, with dummies and an optional cascode."""
+"""Current mirror of any kit MOS, with dummies, series units and an optional cascode."""
+
+import dataclasses
 
 from . import kit
 from .core import ParameterError, Result, new_layout, unique_name
-from .rows import Slot, draw_rows
+from .devices import check_count, check_device, check_transistor
+from .rows import Slot, draw_rows, shared_strips
 
 PLACEMENTS = ("interdigitated", "common_centroid")
-
-
-def check_device(device):
-    if device not in kit.DEVICES:
-        raise ParameterError("device", device, f"must be one of {', '.join(kit.DEVICES)}")
-
-
-def check_size(device, parameter, value, kind):
-    """kind is 'w' or 'l'. Limits come from the kit's PCell table."""
-    limits = kit.device_limits(device)
-    low, high = limits[f"min_{kind}"], limits[f"max_{kind}"]
-    if not isinstance(value, (int, float)) or isinstance(value, bool):
-        raise ParameterError(parameter, value, "must be a number in um")
-    if value < low - 1e-9:
-        raise ParameterError(parameter, value, f"is under the kit minimum of {low} um for {device}")
-    if value > high + 1e-9:
-        raise ParameterError(parameter, value, f"is over the kit maximum of {high} um for {device}")
-    if abs(value / 0.005 - round(value / 0.005)) > 1e-6:
-        raise ParameterError(parameter, value, "must be on the 5 nm grid")
-
-
-def check_fingers(device, parameter, value):
-    most = kit.device_limits(device)["max_fingers"]
-    if not isinstance(value, int) or isinstance(value, bool) or not 1 <= value <= most:
-        raise ParameterError(parameter, value, f"must be a whole number from 1 to {most}")
+MOST_DEVICES = 64
 
 
 def sequence(inputs, outputs, placement):
@@ -48,69 +27,101 @@ def sequence(inputs, outputs, placement):
     return half + middle + half[::-1]
 
 
+def row_orders(ratio, placement, rows):
+    """Unit order of each row. Two common-centroid rows hold the second as the first turned end for end."""
+    if rows == 1:
+        return [sequence(ratio[0], ratio[1], placement)]
+    if ratio[0] % 2 or ratio[1] % 2:
+        raise ParameterError("ratio", ratio, "two rows need an even unit count on both sides")
+    first = sequence(ratio[0] // 2, ratio[1] // 2, "interdigitated")
+    return [first, first[::-1] if placement == "common_centroid" else list(first)]
+
+
 def mirror(device, w, l, fingers=1, ratio=(1, 1), placement="interdigitated", series=1, cascode=False,
-           cascode_w=None, cascode_l=None, name=None, layout=None):
+           cascode_w=None, cascode_l=None, rows=1, name=None, layout=None):
     """A mirror of ratio[0] input units and ratio[1] output units.
 
     A unit is `series` kit devices of `fingers` fingers of w x l, joined in series with one gate,
     which gives a longer channel than the kit's 10 um. The ports are IN, OUT and the rail (VSS for
-    NMOS, VDD for PMOS). With cascode, a second row stacks a cascode unit on every unit and the
-    input side becomes a stacked diode pair, so both lower units see the same drain voltage.
+    NMOS, VDD for PMOS). With cascode, a second set of rows stacks a cascode unit on every unit and
+    the input side becomes a stacked diode pair, so both lower units see the same drain voltage.
+    With rows=2 the units are split over two rows, and common_centroid turns the second row end
+    for end, which centres both sides on one point in x and y.
     """
-    check_device(device)
-    check_size(device, "w", w, "w")
-    check_size(device, "l", l, "l")
-    check_fingers(device, "fingers", fingers)
-    if not isinstance(series, int) or isinstance(series, bool) or not 1 <= series <= 16:
-        raise ParameterError("series", series, "must be a whole number from 1 to 16")
+    check_transistor(device, w, l, fingers)
+    series = check_count("series", series, 1, 16)
+    rows = check_count("rows", rows, 1, 2)
     if (not isinstance(ratio, (tuple, list)) or len(ratio) != 2
             or not all(isinstance(count, int) and not isinstance(count, bool) and count >= 1 for count in ratio)):
         raise ParameterError("ratio", ratio, "must be two whole unit counts of 1 or more")
-    if sum(ratio) * series > 64:
-        raise ParameterError("ratio", ratio, f"at most 64 devices fit in one row, and {series} make a unit")
+    if sum(ratio) * series > MOST_DEVICES:
+        raise ParameterError("ratio", ratio, f"at most {MOST_DEVICES} devices fit in one mirror, and {series} make a unit")
     if placement not in PLACEMENTS:
         raise ParameterError("placement", placement, f"must be one of {', '.join(PLACEMENTS)}")
+    if not isinstance(cascode, bool):
+        raise ParameterError("cascode", cascode, "must be True or False")
     cascode_w = w if cascode_w is None else cascode_w
     cascode_l = l if cascode_l is None else cascode_l
     if cascode:
-        check_size(device, "cascode_w", cascode_w, "w")
-        check_size(device, "cascode_l", cascode_l, "l")
-    order = sequence(ratio[0] * series, ratio[1] * series, placement)
+        check_transistor(device, cascode_w, cascode_l, fingers, prefix="cascode_")
+    orders = row_orders(ratio, placement, rows)
 
     rail = "VSS" if kit.DEVICES[device]["kind"] == "n" else "VDD"
     layout = layout or new_layout()
     cell = layout.create_cell(unique_name(layout, name or f"mirror_{kit.DEVICES[device]['kind']}"))
     lower = {"A": "XA", "B": "XB"} if cascode else {"A": "IN", "B": "OUT"}
-    rows = [_row(device, w, l, fingers, order, series, rail, "M", drains=lower, sources={"A": rail, "B": rail},
-                 gate=lower["A"])]
+    lower_rows = _rows(orders, device, w, l, fingers, series, rail, "M", drains=lower,
+                       sources={"A": rail, "B": rail}, gate=lower["A"])
+    upper_rows = []
     if cascode:
-        rows.append(_row(device, cascode_w, cascode_l, fingers, order, series, rail, "MC",
-                         drains={"A": "IN", "B": "OUT"}, sources=lower, gate="IN"))
-    ports, devices = draw_rows(cell, rows, rail, ("IN", "OUT", rail))
+        upper_rows = _rows(orders, device, cascode_w, cascode_l, fingers, series, rail, "MC",
+                           drains={"A": "IN", "B": "OUT"}, sources=lower, gate="IN")
+    ports, devices = draw_rows(cell, lower_rows + upper_rows, rail, ("IN", "OUT", rail), apart=[("IN", "OUT")])
     return Result(layout, cell, ports, devices, ("IN", "OUT", rail))
 
 
-def _row(device, w, l, fingers, order, series, rail, prefix, drains, sources, gate):
-    """Devices of a side are chained into units in the order they are placed."""
-    slots = [Slot(f"{prefix}DL", device, w, l, fingers, dummy=True)]
-    placed = {"A": 0, "B": 0}
-    for index, side in enumerate(order):
-        unit, step = divmod(placed[side], series)
-        placed[side] += 1
-        chain = f"{prefix}{side}{unit}_"
-        source = sources[side] if step == 0 else f"{chain}{step}"
-        drain = drains[side] if step == series - 1 else f"{chain}{step + 1}"
-        slots.append(Slot(f"{prefix}{side}{index}", device, w, l, fingers, source=source, drain=drain, gate=gate))
-    slots.append(Slot(f"{prefix}DR", device, w, l, fingers, dummy=True))
-    return slots
+def _rows(orders, device, w, l, fingers, series, rail, prefix, drains, sources, gate):
+    """Slots of every row. The devices of a unit sit side by side, chained in the order of the chain."""
+    numbered = {"A": 0, "B": 0}
+    rows = []
+    for number, order in enumerate(orders):
+        units = []
+        for side in order:
+            unit = numbered[side]
+            numbered[side] += 1
+            chain = []
+            for step in range(series):
+                source = sources[side] if step == 0 else f"{prefix}{side}{unit}_{step}"
+                drain = drains[side] if step == series - 1 else f"{prefix}{side}{unit}_{step + 1}"
+                name = f"{prefix}{side}{unit}" + (f"_{step}" if series > 1 else "")
+                chain.append(Slot(name, device, w, l, fingers, source=source, drain=drain, gate=gate))
+            units.append(chain)
+        rows.append(_arrange(units, device, w, l, fingers, rail, f"{prefix}D{number}"))
+    return rows
+
+
+def _arrange(units, device, w, l, fingers, rail, dummy):
+    """Chains turned alternately, so that neighbours share the rail or a drain, with a dummy at each end.
+
+    Of the two ways to start, the one that shares more strips is taken. Turning is fixed here and
+    not left to the row, so that a symmetric order stays symmetric.
+    """
+    best = None
+    for start in (0, 1):
+        slots = [Slot(f"{dummy}L", device, w, l, fingers, dummy=True)]
+        for index, chain in enumerate(units):
+            turned = (index + start) % 2 == 0
+            slots += [dataclasses.replace(slot, flipped=turned) for slot in (chain[::-1] if turned else chain)]
+        slots.append(Slot(f"{dummy}R", device, w, l, fingers, dummy=True))
+        shared = shared_strips(slots, rail)
+        if best is None or shared > best[0]:
+            best = (shared, slots)
+    return best[1]
 
 
 def transistor(device, w, l, fingers=1, name=None, layout=None):
     """One device with its source on the rail. Ports D, G and the rail."""
-    check_device(device)
-    check_size(device, "w", w, "w")
-    check_size(device, "l", l, "l")
-    check_fingers(device, "fingers", fingers)
+    check_transistor(device, w, l, fingers)
     rail = "VSS" if kit.DEVICES[device]["kind"] == "n" else "VDD"
     layout = layout or new_layout()
     cell = layout.create_cell(unique_name(layout, name or f"{kit.DEVICES[device]['prefix']}_single"))

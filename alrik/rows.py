@@ -1,22 +1,26 @@
-"""Rows of kit transistors, wired over Metal2 tracks."""
+"""Rows of kit transistors with shared diffusion, wired through channels of Metal2 lanes."""
 
 import dataclasses
+import math
+from functools import lru_cache
 
 import klayout.db as db
 
 from . import kit
-from .core import Device, Port, contacts, label, rect, snap, via1
+from .core import Device, Port, contacts, rect, snap, snap_up, via1
 from .kit import layer, rule, um
 
-TRACK_WIDTH = 0.3
-TRACK_PITCH = 0.7
-SLOT_GAP = 0.6
-JUMPER_WIDTH = 0.3
+
+class LayoutError(RuntimeError):
+    """The rows could not be wired without a conflict. A fault of the placer, never of the sizes."""
 
 
 @dataclasses.dataclass
 class Slot:
-    """One kit device. A dummy has every terminal on `rail`."""
+    """One kit device. A dummy has every terminal on the rail.
+
+    flipped puts the drain on the left; left as None, the row picks the side that shares most.
+    """
 
     name: str
     device: str
@@ -27,161 +31,534 @@ class Slot:
     drain: str = ""
     gate: str = ""
     dummy: bool = False
+    flipped: bool = None
+
+
+# Wiring pitches from the kit's rules
+
+@lru_cache(maxsize=None)
+def dimensions():
+    via_half = rule("via1_size") / 2
+    lane_width = snap_up(2 * (via_half + rule("metal2_via1_endcap")))
+    cont_half = rule("cont_size") / 2
+    pad_metal = cont_half + rule("metal1_cont_endcap")
+    pad_poly = cont_half + rule("cont_poly_enclosure")
+    via_metal1 = via_half + rule("metal1_via1_endcap")
+    pitch = snap_up(lane_width + rule("metal2_space"))
+    return {
+        "lane_width": lane_width,
+        "lane_pitch": pitch,
+        # A lane is never shorter than the Metal2 area rule allows
+        "lane_length": snap_up(rule("metal2_area") / lane_width),
+        "via_metal1": via_metal1,
+        "pad_metal": pad_metal,
+        "pad_poly": pad_poly,
+        "strip_half": rule("metal1_width") / 2,
+        # Gate pad centre above the Activ top: Metal1 clear of the strips, contact and poly clear of Activ
+        "pad_rise": snap_up(max(rule("metal1_space") + pad_metal, rule("cont_poly_activ_space") + cont_half,
+                                rule("poly_activ_space") + pad_poly)),
+        "lane_start": snap_up(rule("metal1_space") + via_metal1),
+        "slot_gap": snap_up(max(rule("activ_space"), rule("metal1_space"))),
+        # Poly of one row's gate pads and the next row's end caps
+        "row_gap": snap_up(pad_poly + rule("poly_space") + rule("poly_endcap")),
+        "column_offset": snap_up(rule("metal1_space") + via_metal1 + pitch),
+    }
+
+
+# PCell geometry
+
+@dataclasses.dataclass
+class Outline:
+    """A PCell's shapes that the rows use, in um from its origin."""
+
+    activ: tuple
+    strips: list
+    strip_bottom: float
+    strip_top: float
+    gates: list
+    gate_top: float
+    extents: dict
+    bbox: tuple
 
 
 def _text(value):
     return f"{snap(value, 0.001):g}u"
 
 
-def pcell(layout, slot, cache):
-    key = (slot.device, slot.w, slot.l, slot.fingers)
-    if key not in cache:
-        library = kit.pcell_library()
-        params = {"w": _text(slot.w * slot.fingers), "l": _text(slot.l), "ng": str(slot.fingers)}
-        cache[key] = layout.create_cell(kit.DEVICES[slot.device]["pcell"], library.name(), params)
-    return cache[key]
-
-
 def _boxes(cell, name):
-    found = []
-    for shape in cell.shapes(layer(cell.layout(), name)).each():
-        if shape.is_box():
-            found.append(shape.box)
-    return found
+    return [shape.box for shape in cell.shapes(layer(cell.layout(), name)).each() if shape.is_box()]
 
 
-def draw_rows(cell, rows, rail, port_names):
-    """Draws rows bottom to top and wires them. Returns (ports, devices).
+def _unique(boxes):
+    """Boxes by left edge, duplicates dropped (some PCells draw a shape twice)."""
+    found = {}
+    for box in boxes:
+        found.setdefault(box.left, box)
+    return [found[left] for left in sorted(found)]
 
-    Each row has its source and drain tracks below it and its gate track above. A net on
-    more than one track is joined by a Metal1 jumper left of every row.
+
+def outline(cell):
+    dbu = cell.layout().dbu
+    activ = db.Region(cell.shapes(layer(cell.layout(), "Activ"))).bbox().to_dtype(dbu)
+    strips = _unique(_boxes(cell, "Metal1"))
+    gates = _unique(_boxes(cell, "GatPoly"))
+    extents = {}
+    for name in ("pSD", "ThickGateOx", "NWell"):
+        region = db.Region(cell.begin_shapes_rec(layer(cell.layout(), name)))
+        if not region.is_empty():
+            box = region.bbox().to_dtype(dbu)
+            extents[name] = (box.left, box.bottom, box.right, box.top)
+    box = cell.bbox().to_dtype(dbu)
+    return Outline(
+        activ=(activ.left, activ.bottom, activ.right, activ.top),
+        strips=[strip.center().x * dbu for strip in strips],
+        strip_bottom=min(strip.bottom for strip in strips) * dbu,
+        strip_top=max(strip.top for strip in strips) * dbu,
+        gates=[(gate.left * dbu, gate.right * dbu) for gate in gates],
+        gate_top=max(gate.top for gate in gates) * dbu,
+        extents=extents,
+        bbox=(box.left, box.bottom, box.right, box.top),
+    )
+
+
+class Library:
+    """PCells of one layout, one for each size."""
+
+    def __init__(self, layout):
+        self.layout = layout
+        self.cells = {}
+
+    def get(self, slot):
+        key = (slot.device, slot.w, slot.l, slot.fingers)
+        if key not in self.cells:
+            params = {"w": _text(slot.w * slot.fingers), "l": _text(slot.l), "ng": str(slot.fingers)}
+            cell = self.layout.create_cell(kit.DEVICES[slot.device]["pcell"], kit.pcell_library().name(), params)
+            self.cells[key] = (cell, outline(cell))
+        return self.cells[key]
+
+
+# Placement along a row
+
+@dataclasses.dataclass
+class Placed:
+    slot: Slot
+    cell: db.Cell
+    outline: Outline
+    x: float
+    nets: list
+    shared: set
+
+
+def strip_nets(slot, count, flipped, rail):
+    if slot.dummy:
+        return [rail] * count
+    first, second = (slot.drain, slot.source) if flipped else (slot.source, slot.drain)
+    return [first if index % 2 == 0 else second for index in range(count)]
+
+
+def _can_abut(left, right):
+    return (left.device == right.device and abs(left.w - right.w) < 1e-9)
+
+
+def orient(row, count, rail):
+    """Source and drain sides of each slot, so that as many neighbours as possible share a strip.
+
+    A dynamic programme over the two orientations of each slot; ties keep the slot unflipped.
+    """
+    def ends(index, flipped):
+        nets = strip_nets(row[index], count[index], flipped, rail)
+        return nets[0], nets[-1]
+
+    def shares(index, before, after):
+        return int(_can_abut(row[index - 1], row[index]) and ends(index - 1, before)[1] == ends(index, after)[0])
+
+    def allowed(index, flipped):
+        return row[index].flipped is None or bool(row[index].flipped) == bool(flipped)
+
+    # A fixed slot's other side scores so low that it is never picked
+    never = -len(row) - 1
+    best = [[0 if allowed(0, side) else never for side in (0, 1)]]
+    for index in range(1, len(row)):
+        best.append([max(best[-1][before] + shares(index, before, after) for before in (0, 1))
+                     if allowed(index, after) else never for after in (0, 1)])
+    choice = [0 if best[-1][0] >= best[-1][1] else 1]
+    for index in range(len(row) - 1, 0, -1):
+        after = choice[0]
+        scores = [best[index - 1][before] + shares(index, before, after) for before in (0, 1)]
+        choice.insert(0, 0 if scores[0] >= scores[1] else 1)
+    return [bool(flag) for flag in choice]
+
+
+def shared_strips(row, rail):
+    """How many neighbours in a row will share a strip."""
+    count = [slot.fingers + 1 for slot in row]
+    nets = [strip_nets(slot, number, flipped, rail) for slot, number, flipped in zip(row, count, orient(row, count, rail))]
+    return sum(_can_abut(row[index - 1], row[index]) and nets[index - 1][-1] == nets[index][0]
+               for index in range(1, len(row)))
+
+
+def place_row(row, library, rail):
+    """x of every PCell, with abutted neighbours sharing their edge strip."""
+    cells = [library.get(slot) for slot in row]
+    flips = orient(row, [len(outline.strips) for _, outline in cells], rail)
+    placed = []
+    for slot, (cell, shape), flipped in zip(row, cells, flips):
+        nets = strip_nets(slot, len(shape.strips), flipped, rail)
+        if placed and _can_abut(placed[-1].slot, slot) and placed[-1].nets[-1] == nets[0]:
+            previous = placed[-1]
+            x = previous.x + previous.outline.strips[-1] - shape.strips[0]
+            previous.shared.add(len(previous.nets) - 1)
+            placed.append(Placed(slot, cell, shape, snap(x), nets, {0}))
+        else:
+            x = 0.0 if not placed else placed[-1].x + placed[-1].outline.activ[2] + dimensions()["slot_gap"]
+            placed.append(Placed(slot, cell, shape, snap(x - shape.activ[0]), nets, set()))
+    return placed
+
+
+# Connections, channels and lanes
+
+@dataclasses.dataclass
+class Point:
+    """Where a net leaves a row: a strip going down or a gate pad going up."""
+
+    x: float
+    net: str
+    row: int
+    up: bool
+
+
+def connection_points(rows, rail):
+    points = []
+    for number, placed in enumerate(rows):
+        for item in placed:
+            own = [index for index in range(len(item.nets)) if index not in item.shared]
+            for index, net in enumerate(item.nets):
+                # a shared strip is reported once, by the device on its left
+                if index == 0 and 0 in item.shared:
+                    continue
+                points.append(Point(item.x + item.outline.strips[index], net, number, up=False))
+            if item.slot.dummy and own:
+                continue
+            gate = rail if item.slot.dummy else item.slot.gate
+            for left, right in item.outline.gates:
+                points.append(Point(item.x + (left + right) / 2, gate, number, up=True))
+    return points
+
+
+def wired_nets(points, ports):
+    count = {}
+    for point in points:
+        count[point.net] = count.get(point.net, 0) + 1
+    return {net for net, number in count.items() if number > 1 or net in ports}
+
+
+@dataclasses.dataclass
+class Lane:
+    net: str
+    channel: int
+    index: int
+    low: float
+    high: float
+
+
+def channel_of(point):
+    return point.row + 1 if point.up else point.row
+
+
+def assign_lanes(points, wired, rail, apart, centre):
+    """Lanes of every channel, and the side (left or right) of every net that spans channels."""
+    channels = {}
+    for point in points:
+        if point.net in wired:
+            channels.setdefault(channel_of(point), []).append(point)
+
+    spans = {}
+    for number, members in channels.items():
+        for point in members:
+            spans.setdefault(point.net, set()).add(number)
+    sides = {}
+    for net, found in spans.items():
+        if net == rail:
+            sides[net] = "left"
+        elif len(found) > 1:
+            xs = [point.x for point in points if point.net == net]
+            sides[net] = "left" if sum(xs) / len(xs) <= centre else "right"
+
+    size = dimensions()
+    half = size["lane_width"] / 2
+    lanes = []
+    for number in sorted(channels):
+        members = channels[number]
+        going_up = {point.net for point in members if point.up}
+        going_down = {point.net for point in members if not point.up}
+
+        # Pads from below reach the lower lanes and strips from above the upper ones, so they never cross
+        groups = [sorted(going_up - going_down), sorted(going_up & going_down), sorted(going_down - going_up)]
+        taken = []
+        for group in groups:
+            first = len(taken)
+            intervals = []
+            for net in group:
+                xs = [point.x for point in members if point.net == net]
+                low, high = min(xs) - half, max(xs) + half
+                if high - low < size["lane_length"]:
+                    middle = (low + high) / 2
+                    low, high = middle - size["lane_length"] / 2, middle + size["lane_length"] / 2
+                if sides.get(net) == "left":
+                    low = -math.inf
+                if sides.get(net) == "right":
+                    high = math.inf
+                intervals.append((low, high, net))
+            for low, high, net in sorted(intervals, key=lambda item: (item[0], item[2])):
+                index = first
+                while not _fits(taken, index, low, high, net, apart):
+                    index += 1
+                while len(taken) <= index:
+                    taken.append([])
+                taken[index].append((low, high, net))
+                lanes.append(Lane(net, number, index, low, high))
+    return lanes, sides
+
+
+def _fits(taken, index, low, high, net, apart):
+    space = rule("metal2_space")
+    keep = {pair[1 - side] for pair in apart for side in (0, 1) if pair[side] == net}
+    for near in (index - 1, index, index + 1):
+        if not 0 <= near < len(taken):
+            continue
+        for other_low, other_high, other in taken[near]:
+            overlap = low < other_high + space and other_low < high + space
+            if near == index and overlap:
+                return False
+            if other in keep and overlap:
+                return False
+    return True
+
+
+# Drawing
+
+def draw_rows(cell, rows, rail, port_names, apart=()):
+    """Places and wires rows bottom to top. Returns (ports, devices).
+
+    Every row has a channel of Metal2 lanes below it for its sources and drains and one above it
+    for its gates. A net in more than one channel is joined by a Metal1 column beside the rows,
+    on the left for the rail so that a ring can reach it.
     """
     layout = cell.layout()
-    dbu = layout.dbu
-    cont = rule("cont_size") / 2
-    poly_pad = cont + rule("cont_poly_enclosure")
-    metal_pad = cont + rule("metal1_cont_endcap")
-    strip_half = rule("metal1_width") / 2
-    cache = {}
-    tracks = []  # (net, y)
-    pending = []  # (x, net, y from, y of track) strips and gate stems still to reach their track
-    devices = []
-    extents = []
+    size = dimensions()
+    library = Library(layout)
+
+    # Rows along x, centred on the widest
+    placed_rows = [place_row(row, library, rail) for row in rows]
+    widths = [max(item.x + item.outline.activ[2] for item in placed) for placed in placed_rows]
+    for placed, width in zip(placed_rows, widths):
+        for item in placed:
+            item.x = snap(item.x + (max(widths) - width) / 2)
+
+    points = connection_points(placed_rows, rail)
+    wired = wired_nets(points, set(port_names))
+    lanes, sides = assign_lanes(points, wired, rail, apart, max(widths) / 2)
+
+    # Rows and channels along y
+    counts = {}
+    for lane in lanes:
+        counts[lane.channel] = max(counts.get(lane.channel, 0), lane.index + 1)
+    bottoms, lane_y = [], {}
     y = 0.0
+    for number, placed in enumerate(placed_rows):
+        channel_bottom = y
+        for index in range(counts.get(number, 0)):
+            lane_y[(number, index)] = channel_bottom + size["lane_start"] + index * size["lane_pitch"]
+        top_lane = channel_bottom + size["lane_start"] + (counts.get(number, 0) - 1) * size["lane_pitch"]
+        low = min(item.outline.strip_bottom for item in placed)
+        bottom = max(top_lane + size["lane_pitch"] - low, y + size["row_gap"]) if number else top_lane + size["lane_pitch"] - low
+        bottoms.append(snap_up(bottom))
+        activ_top = max(item.outline.activ[3] for item in placed)
+        y = bottoms[-1] + activ_top + size["pad_rise"] + size["pad_metal"]
+    last = len(placed_rows)
+    for index in range(counts.get(last, 0)):
+        lane_y[(last, index)] = y + size["lane_start"] + index * size["lane_pitch"]
 
-    for row in rows:
-        sd_nets = []
-        for slot in row:
-            for net in (rail,) if slot.dummy else (slot.source, slot.drain):
-                if net not in sd_nets:
-                    sd_nets.append(net)
-        sd_tracks = {}
-        for net in sd_nets:
-            sd_tracks[net] = y
-            tracks.append((net, y))
-            y += TRACK_PITCH
-        activ_bottom = snap(y + rule("poly_endcap") + 0.5)
+    devices, verticals = [], []
+    for number, placed in enumerate(placed_rows):
+        _draw_row(cell, placed, bottoms[number], rail, devices)
+    core_left = min(item.x + item.outline.bbox[0] for placed in placed_rows for item in placed)
+    core_right = max(item.x + item.outline.bbox[2] for placed in placed_rows for item in placed)
 
-        x = 0.0
-        gate_stems = []
-        row_top = activ_bottom
-        for slot in row:
-            device_cell = pcell(layout, slot, cache)
-            activ = _boxes(device_cell, "Activ")
-            left = min(box.left for box in activ) * dbu
-            cell.insert(db.CellInstArray(device_cell.cell_index(), db.Trans(um(x - left), um(activ_bottom))))
-            width = max(box.right for box in activ) * dbu - left
-            offset = x - left
+    # Strips and stems to their lanes
+    lane_of = {(lane.channel, lane.net): lane for lane in lanes}
+    vias = {}
+    for point in points:
+        lane = lane_of.get((channel_of(point), point.net))
+        if lane is None:
+            continue
+        target = lane_y[(lane.channel, lane.index)]
+        row_bottom = bottoms[point.row]
+        placed = placed_rows[point.row]
+        if point.up:
+            start = row_bottom + max(item.outline.activ[3] for item in placed) + size["pad_rise"]
+        else:
+            start = row_bottom + min(item.outline.strip_bottom for item in placed)
+        low, high = sorted((start, target))
+        rect(cell, "Metal1", point.x - size["strip_half"], low, point.x + size["strip_half"], high)
+        vias.setdefault(target, []).append((point.x, point.net))
+        verticals.append((point.x, low, high, point.net, [target]))
+    _fill_small_strips(cell, placed_rows, bottoms, points, wired)
 
-            strips = sorted(_boxes(device_cell, "Metal1"), key=lambda box: box.left)
-            strips = [box for i, box in enumerate(strips) if i == 0 or box.left != strips[i - 1].left]
-            for index, strip in enumerate(strips):
-                net = rail if slot.dummy else (slot.source if index % 2 == 0 else slot.drain)
-                centre = offset + strip.center().x * dbu
-                pending.append((centre, net, activ_bottom + strip.bottom * dbu, sd_tracks[net]))
+    # Columns beside the rows, the rail outermost on the left
+    columns = {}
+    for side, sign, edge in (("left", -1, core_left), ("right", 1, core_right)):
+        nets = sorted((net for net, found in sides.items() if found == side and net != rail), key=str)
+        if side == "left":
+            nets.append(rail)
+        for step, net in enumerate(nets):
+            columns[net] = snap(edge + sign * (size["column_offset"] + step * size["lane_pitch"]))
+    for net, x in columns.items():
+        ys = [lane_y[(lane.channel, lane.index)] for lane in lanes if lane.net == net]
+        if len(ys) < 2:
+            continue
+        rect(cell, "Metal1", x - size["strip_half"], min(ys), x + size["strip_half"], max(ys))
+        for y_lane in ys:
+            vias.setdefault(y_lane, []).append((x, net))
+        verticals.append((x, min(ys), max(ys), net, ys))
+    _draw_vias(cell, vias)
+    _check_verticals(verticals)
 
-            gates = sorted(_boxes(device_cell, "GatPoly"), key=lambda box: box.left)
-            gates = [box for i, box in enumerate(gates) if i == 0 or box.left != gates[i - 1].left]
-            pad_y = activ_bottom + max(gate.top for gate in gates) * dbu + 0.3
-            for gate in gates:
-                centre = offset + gate.center().x * dbu
-                half = max(gate.width() * dbu / 2, poly_pad)
-                rect(cell, "GatPoly", offset + gate.left * dbu, activ_bottom + gate.top * dbu - 0.01,
-                     offset + gate.right * dbu, pad_y + poly_pad)
-                rect(cell, "GatPoly", centre - half, pad_y - poly_pad, centre + half, pad_y + poly_pad)
-                contacts(cell, centre - cont, pad_y - cont, centre + cont, pad_y + cont)
-                rect(cell, "Metal1", centre - metal_pad, pad_y - metal_pad, centre + metal_pad, pad_y + metal_pad)
-                if not slot.dummy:
-                    gate_stems.append((centre, slot.gate, pad_y))
-            if slot.dummy:
-                # Strips and gate pads of a dummy are joined above its active area.
-                for strip in strips:
-                    centre = offset + strip.center().x * dbu
-                    rect(cell, "Metal1", centre - strip_half, activ_bottom + strip.top * dbu - 0.01, centre + strip_half,
-                         pad_y)
-                rect(cell, "Metal1", offset + strips[0].left * dbu, pad_y - metal_pad, offset + strips[-1].right * dbu,
-                     pad_y + metal_pad)
+    # Lanes, the longest of each port net carrying its pin
+    ports, longest = [], {}
+    half = size["lane_width"] / 2
+    for lane in lanes:
+        y_lane = lane_y[(lane.channel, lane.index)]
+        low = lane.low if math.isfinite(lane.low) else columns[lane.net] - half
+        high = lane.high if math.isfinite(lane.high) else columns[lane.net] + half
+        box = rect(cell, "Metal2", snap(low), snap(y_lane - half), snap(high), snap(y_lane + half))
+        if lane.net in port_names and (lane.net not in longest or box.width() > longest[lane.net].width()):
+            longest[lane.net] = box
+    for net in port_names:
+        if net in longest:
+            ports.append(Port(net, "Metal2", longest[net]))
 
-            if kit.DEVICES[slot.device]["kind"] == "p":
-                implant = db.Region(device_cell.begin_shapes_rec(layer(layout, "pSD"))).bbox()
-                extents.append((activ_bottom, offset + implant.left * dbu, activ_bottom + implant.bottom * dbu,
-                                offset + implant.right * dbu, activ_bottom + implant.top * dbu))
-            row_top = max(row_top, pad_y + poly_pad)
-            devices.append(_device(slot, rail))
-            x += width + SLOT_GAP
-
-        gate_y = row_top + 0.6
-        for net in dict.fromkeys(net for _, net, _ in gate_stems):
-            tracks.append((net, gate_y))
-            for centre, stem_net, pad_y in gate_stems:
-                if stem_net == net:
-                    pending.append((centre, net, pad_y, gate_y))
-            gate_y += TRACK_PITCH
-        y = gate_y + TRACK_PITCH
-
-    # Strips and stems
-    right = 0.0
-    for centre, net, start, track_y in pending:
-        low, high = sorted((start, track_y))
-        rect(cell, "Metal1", centre - strip_half, low, centre + strip_half, high)
-        via1(cell, centre, track_y)
-        right = max(right, centre + 0.5)
-
-    # Jumpers, then tracks
-    joined = {}
-    for net, track_y in tracks:
-        joined.setdefault(net, []).append(track_y)
-    left = -1.0
-    for net, ys in joined.items():
-        if len(ys) > 1:
-            rect(cell, "Metal1", left - JUMPER_WIDTH / 2, min(ys) - 0.15, left + JUMPER_WIDTH / 2, max(ys) + 0.15)
-            for track_y in ys:
-                via1(cell, left, track_y)
-            left -= TRACK_PITCH
-    track_left = left + TRACK_PITCH - 0.5 if left < -1.0 else -0.5
-    ports = []
-    for net, track_y in tracks:
-        box = rect(cell, "Metal2", track_left, track_y - TRACK_WIDTH / 2, right, track_y + TRACK_WIDTH / 2)
-        if net in port_names and all(port.name != net for port in ports):
-            ports.append(Port(net, "Metal2", box))
-
-    # One implant box over each p row, so that no notch is left between devices, then the well
-    for row_bottom in sorted({extent[0] for extent in extents}):
-        boxes = [extent[1:] for extent in extents if extent[0] == row_bottom]
-        rect(cell, "pSD", min(box[0] for box in boxes), min(box[1] for box in boxes),
-             max(box[2] for box in boxes), max(box[3] for box in boxes))
-    if extents:
-        bbox = cell.bbox()
-        rect(cell, "NWell", bbox.left * dbu - 0.31, bbox.bottom * dbu - 0.31, bbox.right * dbu + 0.31, bbox.top * dbu + 0.31)
+    _draw_implants(cell, placed_rows, bottoms)
     return ports, devices
 
 
-def _device(slot, rail):
+def _draw_row(cell, placed, bottom, rail, devices):
+    size = dimensions()
+    activ_top = bottom + max(item.outline.activ[3] for item in placed)
+    pad_y = activ_top + size["pad_rise"]
+    for item in placed:
+        shape = item.outline
+        cell.insert(db.CellInstArray(item.cell.cell_index(), db.Trans(um(item.x), um(bottom))))
+
+        # Gate pads
+        for left, right in shape.gates:
+            centre = item.x + (left + right) / 2
+            half = max((right - left) / 2, size["pad_poly"])
+            rect(cell, "GatPoly", item.x + left, bottom + shape.activ[3], item.x + right, pad_y + size["pad_poly"])
+            rect(cell, "GatPoly", centre - half, pad_y - size["pad_poly"], centre + half, pad_y + size["pad_poly"])
+            contacts(cell, centre - rule("cont_size") / 2, pad_y - rule("cont_size") / 2,
+                     centre + rule("cont_size") / 2, pad_y + rule("cont_size") / 2)
+            rect(cell, "Metal1", centre - size["pad_metal"], pad_y - size["pad_metal"], centre + size["pad_metal"],
+                 pad_y + size["pad_metal"])
+
+        # A dummy's own strips and gate pads are joined above its active area
+        if item.slot.dummy:
+            own = [index for index in range(len(item.nets)) if index not in item.shared]
+            xs = [item.x + shape.strips[index] for index in own]
+            for x in xs:
+                rect(cell, "Metal1", x - size["strip_half"], bottom + shape.strip_bottom, x + size["strip_half"], pad_y)
+            pads = [item.x + (left + right) / 2 for left, right in shape.gates]
+            if xs:
+                ends = xs + pads
+                rect(cell, "Metal1", min(ends) - size["strip_half"], pad_y - size["pad_metal"],
+                     max(ends) + size["strip_half"], pad_y + size["pad_metal"])
+        activ = shape.activ
+        centre = (snap(item.x + (activ[0] + activ[2]) / 2, 0.001), snap(bottom + (activ[1] + activ[3]) / 2, 0.001))
+        devices.append(_device(item.slot, rail, centre))
+
+
+def _draw_vias(cell, vias):
+    """Via1 on every lane crossing. Crossings of one net closer than a via pad and its space share a Metal1 bar."""
+    size = dimensions()
+    close = 2 * size["via_metal1"] + rule("metal1_space")
+    apart = rule("via1_size") + rule("via1_space")
+    for y, found in vias.items():
+        clusters = []
+        for x, net in sorted(found, key=lambda item: (item[1], item[0])):
+            if clusters and clusters[-1][0] == net and x - clusters[-1][1][-1] < close:
+                clusters[-1][1].append(x)
+            else:
+                clusters.append((net, [x]))
+        for net, xs in clusters:
+            if len(xs) > 1:
+                rect(cell, "Metal1", xs[0] - size["via_metal1"], y - size["via_metal1"], xs[-1] + size["via_metal1"],
+                     y + size["via_metal1"])
+            last = None
+            for x in xs:
+                if last is None or x - last >= apart:
+                    via1(cell, x, y)
+                    last = x
+
+
+def _fill_small_strips(cell, placed_rows, bottoms, points, wired):
+    """A strip that no lane reaches is lengthened downwards until it meets the Metal1 area rule."""
+    size = dimensions()
+    for point in points:
+        if point.up or point.net in wired:
+            continue
+        placed = placed_rows[point.row]
+        height = max(item.outline.strip_top - item.outline.strip_bottom for item in placed)
+        width = 2 * size["strip_half"]
+        if width * height >= rule("metal1_area"):
+            continue
+        bottom = bottoms[point.row] + min(item.outline.strip_bottom for item in placed)
+        extra = snap_up(rule("metal1_area") / width - height)
+        rect(cell, "Metal1", point.x - size["strip_half"], bottom - extra, point.x + size["strip_half"], bottom)
+
+
+def _draw_implants(cell, placed_rows, bottoms):
+    """One pSD and one ThickGateOx box over each row, gaps under the rules' merge width closed, then the well."""
+    layout = cell.layout()
+    regions = {"pSD": db.Region(), "ThickGateOx": db.Region()}
+    wells, thick_p = False, False
+    for placed, bottom in zip(placed_rows, bottoms):
+        for name, region in regions.items():
+            boxes = [db.DBox(item.x + item.outline.extents[name][0], bottom + item.outline.extents[name][1],
+                             item.x + item.outline.extents[name][2], bottom + item.outline.extents[name][3])
+                     for item in placed if name in item.outline.extents]
+            if boxes:
+                region.insert(sum(boxes[1:], boxes[0]).to_itype(layout.dbu))
+        for item in placed:
+            info = kit.DEVICES[item.slot.device]
+            wells = wells or info["kind"] == "p"
+            thick_p = thick_p or (info["kind"] == "p" and info["thick"])
+    for name, space in (("pSD", "psd_space"), ("ThickGateOx", "thick_oxide_space")):
+        closing = um(rule(space) / 2)
+        cell.shapes(layer(layout, name)).insert(regions[name].sized(closing).sized(-closing))
+    if wells:
+        margin = rule("nwell_thick_activ_enclosure" if thick_p else "nwell_activ_enclosure")
+        bbox = cell.bbox().to_dtype(layout.dbu)
+        rect(cell, "NWell", bbox.left - margin, bbox.bottom - margin, bbox.right + margin, bbox.top + margin)
+
+
+def _check_verticals(verticals):
+    """Metal1 runs and via pads of two nets must keep the Metal1 space."""
+    size = dimensions()
+    boxes = []
+    for x, low, high, net, vias in verticals:
+        boxes.append((db.DBox(x - size["strip_half"], low, x + size["strip_half"], high), net))
+        for y in vias:
+            boxes.append((db.DBox(x - size["via_metal1"], y - size["via_metal1"], x + size["via_metal1"],
+                                  y + size["via_metal1"]), net))
+    space = rule("metal1_space") - 1e-6
+    for index, (box, net) in enumerate(boxes):
+        for other, other_net in boxes[index + 1:]:
+            if net != other_net and box.enlarged(space, space).overlaps(other):
+                raise LayoutError(f"Metal1 of {net} and {other_net} collide near ({box.center().x:g}, "
+                                  f"{box.center().y:g}) um")
+
+
+def _device(slot, rail, centre):
     terminals = (rail, rail, rail, rail) if slot.dummy else (slot.drain, slot.gate, slot.source, rail)
     params = {"w": _text(slot.w * slot.fingers), "l": _text(slot.l), "ng": slot.fingers}
-    return Device(slot.name, slot.device, terminals, params)
-
-
-def place_labels(cell, ports):
-    for port in ports:
-        label(cell, port.name, port.layer, port.box)
+    return Device(slot.name, slot.device, terminals, params, centre)

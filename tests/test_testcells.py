@@ -28,14 +28,15 @@ def damaged(built, tmp_path, cell, rings_cells, *options):
     return out
 
 
-@pytest.mark.parametrize("cell", ["mirror_n", "mirror_p", "ring"])
+@pytest.mark.parametrize("cell", list(testcells.CELLS))
 def test_ring_check_passes_on_test_cells(built, cell):
     records = rings(built / f"gds/{cell}.gds", cell)
     assert records and all(record.status == "PASS" for record in records)
 
 
 @pytest.mark.parametrize("cell, wrappers", [("mirror_n", ["mirror_n"]), ("mirror_p", ["mirror_p"]),
-                                            ("ring", ["ring_n", "ring_p"])])
+                                            ("mirror_hvn", ["mirror_hvn"]), ("mirror_hvp", ["mirror_hvp"]),
+                                            ("ring", ["ring_n", "ring_p", "ring_hn", "ring_hp"])])
 def test_ring_deleted_fails(built, tmp_path, cell, wrappers):
     records = rings(damaged(built, tmp_path, cell, wrappers), cell)
     assert all(record.status == "FAIL" for record in records)
@@ -43,7 +44,7 @@ def test_ring_deleted_fails(built, tmp_path, cell, wrappers):
 
 def test_ring_with_gap_fails(built, tmp_path):
     records = rings(damaged(built, tmp_path, "ring", ["ring_n"], "--gap"), "ring")
-    assert [record.status for record in records] == ["FAIL", "PASS"]
+    assert [record.status for record in records] == ["FAIL", "PASS", "PASS", "PASS"]
     assert "not closed" in records[0].reason
 
 
