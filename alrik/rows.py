@@ -344,102 +344,116 @@ def draw_rows(cell, rows, rail, port_names, apart=()):
     for its gates. A net in more than one channel is joined by a Metal1 column beside the rows,
     on the left for the rail so that a ring can reach it.
     """
-    layout = cell.layout()
-    size = dimensions()
-    library = Library(layout)
-
-    # Rows along x, centred on the widest
+    library = Library(cell.layout())
     placed_rows = [place_row(row, library, rail) for row in rows]
+    width = _centre_rows(placed_rows)
+
+    points = connection_points(placed_rows, rail)
+    wired = wired_nets(points, set(port_names))
+    lanes, sides = assign_lanes(points, wired, rail, apart, width / 2)
+    bottoms, lane_y = _stack(placed_rows, lanes)
+
+    devices = []
+    for placed, bottom in zip(placed_rows, bottoms):
+        _draw_row(cell, placed, bottom, rail, devices)
+    vias, verticals = _draw_connections(cell, placed_rows, bottoms, points, lanes, lane_y)
+    _fill_small_strips(cell, placed_rows, bottoms, points, wired)
+    columns = _draw_columns(cell, placed_rows, lanes, lane_y, sides, rail, vias, verticals)
+    _draw_vias(cell, vias)
+    _check_verticals(verticals)
+    ports = _draw_lanes(cell, lanes, lane_y, columns, port_names)
+    _draw_implants(cell, placed_rows, bottoms)
+    return ports, devices
+
+
+def _centre_rows(placed_rows):
+    """Centres every row on the widest and returns that width."""
     widths = [max(item.x + item.outline.activ[2] for item in placed) for placed in placed_rows]
     for placed, width in zip(placed_rows, widths):
         for item in placed:
             item.x = snap(item.x + (max(widths) - width) / 2)
+    return max(widths)
 
-    points = connection_points(placed_rows, rail)
-    wired = wired_nets(points, set(port_names))
-    lanes, sides = assign_lanes(points, wired, rail, apart, max(widths) / 2)
 
-    # Rows and channels along y
+def _stack(placed_rows, lanes):
+    """Activ bottom of every row and the y of every lane, channel below row by row."""
+    size = dimensions()
     counts = {}
     for lane in lanes:
         counts[lane.channel] = max(counts.get(lane.channel, 0), lane.index + 1)
     bottoms, lane_y = [], {}
     y = 0.0
-    for number, placed in enumerate(placed_rows):
-        channel_bottom = y
+    for number, placed in enumerate(placed_rows + [None]):
         for index in range(counts.get(number, 0)):
-            lane_y[(number, index)] = channel_bottom + size["lane_start"] + index * size["lane_pitch"]
-        top_lane = channel_bottom + size["lane_start"] + (counts.get(number, 0) - 1) * size["lane_pitch"]
-        low = min(item.outline.strip_bottom for item in placed)
-        bottom = max(top_lane + size["lane_pitch"] - low, y + size["row_gap"]) if number else top_lane + size["lane_pitch"] - low
+            lane_y[(number, index)] = y + size["lane_start"] + index * size["lane_pitch"]
+        if placed is None:
+            break
+        top_lane = y + size["lane_start"] + (counts.get(number, 0) - 1) * size["lane_pitch"]
+        bottom = top_lane + size["lane_pitch"] - min(item.outline.strip_bottom for item in placed)
+        if number:
+            bottom = max(bottom, y + size["row_gap"])
         bottoms.append(snap_up(bottom))
-        activ_top = max(item.outline.activ[3] for item in placed)
-        y = bottoms[-1] + activ_top + size["pad_rise"] + size["pad_metal"]
-    last = len(placed_rows)
-    for index in range(counts.get(last, 0)):
-        lane_y[(last, index)] = y + size["lane_start"] + index * size["lane_pitch"]
+        y = bottoms[-1] + max(item.outline.activ[3] for item in placed) + size["pad_rise"] + size["pad_metal"]
+    return bottoms, lane_y
 
-    devices, verticals = [], []
-    for number, placed in enumerate(placed_rows):
-        _draw_row(cell, placed, bottoms[number], rail, devices)
-    core_left = min(item.x + item.outline.bbox[0] for placed in placed_rows for item in placed)
-    core_right = max(item.x + item.outline.bbox[2] for placed in placed_rows for item in placed)
 
-    # Strips and stems to their lanes
+def _draw_connections(cell, placed_rows, bottoms, points, lanes, lane_y):
+    """Strips down and gate stems up to their lanes. Returns the vias to draw and the Metal1 runs."""
+    size = dimensions()
     lane_of = {(lane.channel, lane.net): lane for lane in lanes}
-    vias = {}
+    vias, verticals = {}, []
     for point in points:
         lane = lane_of.get((channel_of(point), point.net))
         if lane is None:
             continue
         target = lane_y[(lane.channel, lane.index)]
-        row_bottom = bottoms[point.row]
         placed = placed_rows[point.row]
         if point.up:
-            start = row_bottom + max(item.outline.activ[3] for item in placed) + size["pad_rise"]
+            start = bottoms[point.row] + max(item.outline.activ[3] for item in placed) + size["pad_rise"]
         else:
-            start = row_bottom + min(item.outline.strip_bottom for item in placed)
+            start = bottoms[point.row] + min(item.outline.strip_bottom for item in placed)
         low, high = sorted((start, target))
         rect(cell, "Metal1", point.x - size["strip_half"], low, point.x + size["strip_half"], high)
         vias.setdefault(target, []).append((point.x, point.net))
         verticals.append((point.x, low, high, point.net, [target]))
-    _fill_small_strips(cell, placed_rows, bottoms, points, wired)
+    return vias, verticals
 
-    # Columns beside the rows, the rail outermost on the left
+
+def _draw_columns(cell, placed_rows, lanes, lane_y, sides, rail, vias, verticals):
+    """Metal1 columns beside the rows, the rail outermost on the left. Returns the x of each net's column."""
+    size = dimensions()
+    edges = {"left": min(item.x + item.outline.bbox[0] for placed in placed_rows for item in placed),
+             "right": max(item.x + item.outline.bbox[2] for placed in placed_rows for item in placed)}
     columns = {}
-    for side, sign, edge in (("left", -1, core_left), ("right", 1, core_right)):
-        nets = sorted((net for net, found in sides.items() if found == side and net != rail), key=str)
+    for side, sign in (("left", -1), ("right", 1)):
+        nets = sorted(net for net, found in sides.items() if found == side and net != rail)
         if side == "left":
             nets.append(rail)
         for step, net in enumerate(nets):
-            columns[net] = snap(edge + sign * (size["column_offset"] + step * size["lane_pitch"]))
+            columns[net] = snap(edges[side] + sign * (size["column_offset"] + step * size["lane_pitch"]))
     for net, x in columns.items():
         ys = [lane_y[(lane.channel, lane.index)] for lane in lanes if lane.net == net]
         if len(ys) < 2:
             continue
         rect(cell, "Metal1", x - size["strip_half"], min(ys), x + size["strip_half"], max(ys))
-        for y_lane in ys:
-            vias.setdefault(y_lane, []).append((x, net))
+        for y in ys:
+            vias.setdefault(y, []).append((x, net))
         verticals.append((x, min(ys), max(ys), net, ys))
-    _draw_vias(cell, vias)
-    _check_verticals(verticals)
+    return columns
 
-    # Lanes, the longest of each port net carrying its pin
-    ports, longest = [], {}
-    half = size["lane_width"] / 2
+
+def _draw_lanes(cell, lanes, lane_y, columns, port_names):
+    """Metal2 lanes. The longest lane of each port net carries its pin."""
+    half = dimensions()["lane_width"] / 2
+    longest = {}
     for lane in lanes:
-        y_lane = lane_y[(lane.channel, lane.index)]
+        y = lane_y[(lane.channel, lane.index)]
         low = lane.low if math.isfinite(lane.low) else columns[lane.net] - half
         high = lane.high if math.isfinite(lane.high) else columns[lane.net] + half
-        box = rect(cell, "Metal2", snap(low), snap(y_lane - half), snap(high), snap(y_lane + half))
+        box = rect(cell, "Metal2", snap(low), snap(y - half), snap(high), snap(y + half))
         if lane.net in port_names and (lane.net not in longest or box.width() > longest[lane.net].width()):
             longest[lane.net] = box
-    for net in port_names:
-        if net in longest:
-            ports.append(Port(net, "Metal2", longest[net]))
-
-    _draw_implants(cell, placed_rows, bottoms)
-    return ports, devices
+    return [Port(net, "Metal2", longest[net]) for net in port_names if net in longest]
 
 
 def _draw_row(cell, placed, bottom, rail, devices):
