@@ -59,11 +59,64 @@ check reads the GDS with KLayout::
     python3 -m alrik.rings build/gds/mirror_n.gds signoff/rings/mirror_n.toml
 
 Each group in the TOML names a cell, a tap type and a net. For every instance of that cell it
-must find a merged tap polygon of the right type with a hole that holds all the gates of the
-instance, tied through Cont, Metal1 and Via1 to a label with the net's name. A missing ring, a
-ring with a gap, the wrong tap type and a ring on another net each fail. A missing or garbled
-GDS or group file is an error (exit code 2), never a pass. The fault ``ring_deleted`` in
-signoff/primitives.toml removes the ring from a copy of mirror_n and must fail this check.
+must find a merged tap polygon of the right type with a hole that holds the instance's devices,
+tied through Cont, Metal1 and Via1 to a label with the net's name. A missing ring, a ring with a
+gap, the wrong tap type and a ring on another net each fail.
+
+.. code-block:: toml
+
+    [[group]]
+    cell = "mirror_n_core"
+    tap = "ptap"
+    net = "VSS"
+
+    [[outside]]
+    cell = "bias_nmos"
+    reason = "bias device, placed by the top level"
+
+Every MOS gate (Activ under GatPoly) under the top cell must belong to an instance of a group
+cell or of a cell in an ``[[outside]]`` table. An outside table names a cell whose devices need
+no ring, and its reason must not be empty. A gate in neither fails and is reported with its
+place in um, as ``FAIL gate at (x, y)``. The outside table is optional, so a groups file of
+``[[group]]`` tables alone still works.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Key
+     - Meaning
+   * - group
+     - cell
+     - cell whose every instance must sit in a ring
+   * - group
+     - tap
+     - ``ptap`` (NMOS) or ``ntap`` (PMOS)
+   * - group
+     - net
+     - label the ring must be tied to
+   * - outside
+     - cell
+     - cell whose devices stand outside any ring
+   * - outside
+     - reason
+     - why they need none
+
+Shapes that touch only at a corner are kept apart. They never close a ring or join two nets, and
+a Cont or Via1 joins only the shapes it overlaps. Only texts placed in the top cell itself are
+labels, on the text or pin datatype of Metal1 or Metal2, and each one names the drawn metal
+under it. Pin shapes are markers and not metal, so a label reached only through a pin shape ties
+nothing. For an ntap group the NWell under the gates must be the ring's own NWell, or an island
+tied to the group's net by an ntap of its own. A PMOS in a floating island fails.
+
+The last line is ``rings: PASS`` (exit code 0) or ``rings: FAIL`` with the count of failed groups
+and stray gates (exit code 1). A missing or garbled GDS or groups file, an unknown key, an empty
+reason and a listed cell that is not in the layout are errors (exit code 2), never a pass. The
+fault ``ring_deleted`` in signoff/primitives.toml removes the ring from a copy of mirror_n and must
+fail this check. ``tests/cases/rings_damaged.py`` writes further damaged copies of the built
+mirror_n and mirror_p (a ring corner cut down to a point, an extra NMOS outside the ring, the
+PMOS in a floating NWell island, the VSS label reached only through a pin shape, and that label
+moved into the group cell), and tests/test_rings.py checks that each one fails.
 
 Test cells
 ----------
