@@ -11,10 +11,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 
 
-def bench_at_tt(bench, netlist, folder):
+def bench_at_tt(bench, netlist, folder, params=""):
     """The bench deck as signoff runs it at tt, with the schematic netlist of its cell."""
     body = (ROOT / f"alrik/benches/{bench}.sp").read_text().split("\n", 1)[1]
-    header = (f"* {bench} at tt\n.lib {MODELS}/models/cornerMOSlv.lib mos_tt\n.temp 25\n.param vdd=0.9\n"
+    header = (f"* {bench} at tt\n.lib {MODELS}/models/cornerMOSlv.lib mos_tt\n"
+              f".lib {MODELS}/models/cornerMOShv.lib mos_tt\n.temp 25\n.param vdd=0.9 {params}\n"
               f".include {netlist}\n")
     return figure(ngspice(header + body, folder), "ratio_error_pct")
 
@@ -37,6 +38,15 @@ def test_mirror_p_bench(tmp_path):
     # Gate leakage of the two devices, 3 pA of the 10 nA, sets the bench 0.03 points lower
     assert bench == pytest.approx(single - 0.033, abs=0.03)
     assert 0.1 < single < 0.3
+
+
+@pytest.mark.parametrize("bench", ["mirror_hvn", "mirror_hvp"])
+def test_hv_bench_on_doubled_mirror(tmp_path, bench):
+    # Two output devices for one input device read 100 % high, so a lost factor or a sign shows
+    measured = bench_at_tt(bench, CASES / "mirror_hv_double.spice", tmp_path / "bench", "iin=1n")
+    single = single_device(f"{bench}_double_single.sp", tmp_path / "single")
+    assert single == pytest.approx(100.0, abs=1.0)
+    assert measured == pytest.approx(single, abs=0.05)
 
 
 def test_figure_missing_fails():
