@@ -9,10 +9,10 @@ from .core import rect
 
 # Sizes in um; the benches and doc/primitives.rst give the reasons
 MIRROR_N = dict(device="sg13_lv_nmos", w=2.5, l=10.0, ratio=(2, 2), series=3, rows=2, placement="common_centroid",
-                cascode=True, cascode_w=0.5, cascode_l=10.0)
+                cascode=True, cascode_w=0.25, cascode_l=10.0)
 MIRROR_P = dict(device="sg13_lv_pmos", w=2.5, l=10.0, ratio=(2, 2), placement="common_centroid")
-MIRROR_HVN = dict(device="sg13_hv_nmos", w=10.0, l=10.0, ratio=(2, 2), rows=2, placement="common_centroid")
-MIRROR_HVP = dict(device="sg13_hv_pmos", w=10.0, l=10.0, ratio=(2, 2), rows=2, placement="common_centroid")
+MIRROR_HVN = dict(device="sg13_hv_nmos", w=9.0, l=10.0, ratio=(2, 2), series=2, rows=2, placement="common_centroid")
+MIRROR_HVP = dict(device="sg13_hv_pmos", w=10.0, l=7.0, ratio=(2, 2), rows=2, placement="common_centroid")
 
 
 def mirror_n():
