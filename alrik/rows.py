@@ -466,10 +466,12 @@ def _draw_row(cell, placed, bottom, rail, devices):
 
         # Gate pads
         for left, right in shape.gates:
+            # A neck no wider than the pad keeps the poly of a long gate off the field
             centre = item.x + (left + right) / 2
-            half = max((right - left) / 2, size["pad_poly"])
-            rect(cell, "GatPoly", item.x + left, bottom + shape.activ[3], item.x + right, pad_y + size["pad_poly"])
-            rect(cell, "GatPoly", centre - half, pad_y - size["pad_poly"], centre + half, pad_y + size["pad_poly"])
+            neck = min((right - left) / 2, size["pad_poly"])
+            rect(cell, "GatPoly", centre - neck, bottom + shape.gate_top, centre + neck, pad_y)
+            rect(cell, "GatPoly", centre - size["pad_poly"], pad_y - size["pad_poly"], centre + size["pad_poly"],
+                 pad_y + size["pad_poly"])
             contacts(cell, centre - rule("cont_size") / 2, pad_y - rule("cont_size") / 2,
                      centre + rule("cont_size") / 2, pad_y + rule("cont_size") / 2)
             rect(cell, "Metal1", centre - size["pad_metal"], pad_y - size["pad_metal"], centre + size["pad_metal"],
