@@ -3,7 +3,7 @@ BUILD ?= build
 CELLS = mirror_n mirror_p mirror_hvn mirror_hvp ring mirror_n_fingers mirror_p_cascode mirror_n_series mirror_p_narrow \
 	mirror_hvn_small mirror_hvp_small
 
-.PHONY: all layouts unit rings signoff crossings pending test clean
+.PHONY: all layouts unit rings signoff crossings study pending test clean
 
 all: layouts
 
@@ -24,8 +24,12 @@ signoff:
 
 # Study outside CI: the mirror benches at the crossing corners, on the extracted netlists of the last run
 crossings:
-	signoff sim signoff/crossings.toml mirror_n mirror_p -j 2 --samples 0 --out $(BUILD)/crossings \
+	signoff sim signoff/crossings.toml mirror_n mirror_p mirror_hvn mirror_hvp -j 2 --samples 0 --out $(BUILD)/crossings \
 	  --corner ss_cold_low,ff_hot_low,sf_cold_low,sf_hot_high,fs_cold_low,fs_hot_high,ff_cold_high,ss_hot_low
+
+# Study outside CI: mirror sizes on schematic netlists, tables written to study/results/
+study:
+	$(PYTHON) study/mirrors.py -j 4
 
 pending:
 	@echo "Open items (signoff/pending):"
