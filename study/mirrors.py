@@ -181,6 +181,10 @@ LV = [
 
 CHOSEN = {"mirror_hvn": "hvn_c", "mirror_hvp": "hvp_d", "mirror_n": "a"}
 
+# The lv mirrors as built, at the oscillator's currents, where the hv mirrors take over
+LV_P = Mirror("p_2u", "sg13_lv_pmos", 2, Chain(2.5, 10), about="mirror_p as built")
+LOW_CURRENTS = ("200p", "1n")
+
 # Longer Monte Carlo runs that show how far the sigma of samples 1 to 30 strays
 LONG_SAMPLES = range(1, 201)
 LONG_RUNS = [("hvn_c", "200p"), ("hvn_c", "10n"), ("hvp_b", "200p"), ("hvp_b", "10n"), ("hvp_d", "200p"),
@@ -726,6 +730,19 @@ def check_tables(figures, mirrors, spot, chosen, run_note):
     return "\n".join(out), problems
 
 
+def low_current_table(figures, mirrors, run_note):
+    rows = []
+    for mirror in mirrors:
+        for corner in CORNERS:
+            rows.append([mirror.name, mirror.describe(), corner] +
+                        [show(figures.value(("corner", mirror.name, corner, current), "ratio_error_pct"))
+                         for current in HV_CURRENTS])
+    return "\n".join([
+        "### Ratio error (%) of the lv mirrors from 200 pA to 10 nA", "",
+        "OUT held at VDD/2, as in the hv benches.", "",
+        table(["cell", "size", "corner"] + list(HV_CURRENTS), rows), "", run_note])
+
+
 def write(name, title, body):
     RESULTS.mkdir(parents=True, exist_ok=True)
     (RESULTS / name).write_text(f"# {title}\n\nMade by `{command_line()}`.\n\n{body}\n")
@@ -740,7 +757,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= MOST_PROCESSES:
         parser.error(f"--jobs must be 1 to {MOST_PROCESSES}")
-    check_sizes(HVN + HVP + LV)
+    check_sizes(HVN + HVP + LV + [LV_P])
     by_name = {mirror.name: mirror for mirror in HVN + HVP + LV}
     hvn, hvp, lv = (by_name[CHOSEN[cell]] for cell in ("mirror_hvn", "mirror_hvp", "mirror_n"))
     chosen = [(hvn, HV_CURRENTS), (hvp, HV_CURRENTS), (lv, (LV_CURRENT,))]
@@ -760,6 +777,8 @@ def main(argv=None):
         jobs += headroom_jobs(mirror, (LV_CURRENT,))
     for mirror, currents in chosen:
         jobs += corner_jobs(mirror, CROSSINGS, currents)
+    jobs += corner_jobs(lv, CORNERS, LOW_CURRENTS)
+    jobs += corner_jobs(LV_P, CORNERS, HV_CURRENTS)
     jobs += spot_jobs(hvn)
     for mirror, currents in chosen:
         jobs += tolerance_jobs(mirror, currents[0])
@@ -787,6 +806,7 @@ def main(argv=None):
     for (mirror, currents), cell in zip(chosen, ("mirror_hvn", "mirror_hvp", "mirror_n")):
         body += [f"### {cell} ({mirror.name}, {mirror.describe()})", "", crossing_table(figures, mirror, currents), ""]
     write("crossings.md", "Chosen mirrors at the crossing corners", "\n".join(body + [run_note]))
+    write("lv_low_current.md", "lv mirrors at the oscillator's currents", low_current_table(figures, [lv, LV_P], run_note))
     body, problems = check_tables(figures, [(hvn, HV_MISMATCH_CURRENTS), (hvp, HV_MISMATCH_CURRENTS),
                                             (lv, (LV_CURRENT,))], hvn, chosen, run_note)
     write("checks.md", "Checks of the Monte Carlo set-up", body)

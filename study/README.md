@@ -38,6 +38,8 @@ Longer devices leave more headroom at ss_cold. The IN of hvp_d sits at 127 mV at
 
 The sigma of 30 samples strays further than the table suggests. Over samples 1 to 200, hvp_b reads 1.49 % against 1.29 % for samples 1 to 30, and single blocks of 30 range from 1.27 % to 2.00 %. Which draw lands on which device depends on the netlist. The kit's subcircuit has its own branch for an even finger count, and the three cells with two or four fingers (hvn_f, hvn_h, hvp_e) all read 1.87 to 2.01 % on samples 1 to 30 against hand figures of 1.39 to 1.48 %, while hvn_f reads 1.56 % over 200 samples. Sign-off runs the extracted netlist with its dummies, which draws another set again. For this reason we sized for a hand sigma near 1.5 % or below.
 
+The lv mirrors are for 10 nA and more. At the oscillator's currents the lv NMOS leaks at ff_hot as much as it carries, and the lv mirrors as built read +277 % (mirror_n) and +45 % (mirror_p) at 200 pA and +43 % and +5.8 % at 1 nA (results/lv_low_current.md). Below about 10 nA every mirror is therefore hv.
+
 The mirror_n figures of the earlier study are reproduced by the kept decks (results/mirror_n.md). The plain 2/2 mirror reads +36.7 %, +21.1 % and +163.7 % at tt, ss_cold and ff_hot, with the diode at 28 mV at ff_hot. With the lower devices in parallel under a stacked cascode, XA sits at 9 mV and XB at 13 mV at ff_hot, and the error is +36.2 %. Mirror_n as built (one unit of three 5/10 in series, cascode three 0.5/10) puts XA at 50 mV, 128 mV and 203 mV at ff_hot, tt and ss_cold and reads +1.67 % at ff_hot. At ss_cold its IN sits at 533 mV and the output holds within 5 % down to 90 mV.
 
 For the common-centroid rows, a cascode that is narrow against the lower devices is better at ff_hot. The input cascode is a diode whose drain sits only V(IN) - V(XA) above its source, and a wide cascode leaves it far from saturation, which shifts XB above XA. Cascode widths of 0.25, 0.5, 1 and 2.5 um give +1.44, +1.75, +2.30 and +4.16 %. We chose (a) for the lowest error that the library builds today. A cascode of the lower devices' width in the same chain needs six devices (c6, +1.88 %) to match the narrow cascode, and a cascode of six 0.25/10 devices (d_long) reads +0.17 %. Note that alrik.mirror gives the cascode row the same series count as the lower row, so c4, c6 and d_long need a change in the library before they can be built. The narrow cascode raises IN at ss_cold from 521 mV (b) to 549 mV.
@@ -53,5 +55,6 @@ The op results of the chosen sizes at ff_hot agree to four decimals with and wit
 | results/hv_leakage.md | terms of the ratio error at ff_hot and 200 pA, and the leakage of one device off at ff_hot |
 | results/mirror_n.md | lv NMOS candidates at 10 nA: ratio error, V(IN), V(XA), V(XB), hand and Monte Carlo sigma, headroom at ss_cold |
 | results/crossings.md | the chosen sizes at the seven crossing corners |
+| results/lv_low_current.md | the lv mirrors as built, from 200 pA to 10 nA |
 | results/checks.md | Monte Carlo variation, the hv mismatch section check, sigma over 30 and 200 samples, and the op tolerances |
 | results/candidates.spice | the netlist of every candidate |

@@ -50,4 +50,4 @@ Ratio error (%) at ff_hot with ngspice's default tolerances and with `.option ab
 | hvp_d | 200p | 0.7343 | 0.7343 |
 | a | 10n | 1.4426 | 1.4426 |
 
-3069 ngspice runs, 0 failed, 4 processes at once, 132 s.
+3084 ngspice runs, 0 failed, 4 processes at once, 131 s.

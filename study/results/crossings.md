@@ -38,4 +38,4 @@ Made by `python3 study/mirrors.py -j 4`.
 | fs_cold_low | fs, 0.8 V, -25 C | -0.15 | 412 |
 | fs_hot_high | fs, 1.2 V, 85 C | 0.64 | 225 |
 
-3069 ngspice runs, 0 failed, 4 processes at once, 132 s.
+3084 ngspice runs, 0 failed, 4 processes at once, 131 s.

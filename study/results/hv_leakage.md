@@ -61,4 +61,4 @@ Gate, source and bulk on the rail and the drain VDD/2 or VDD away from it. ids i
 | sg13_hv_pmos | 2 x 3/10 | vdd/2 | 0.430 | 0.236 | 0.000 | 0.000 |
 | sg13_hv_pmos | 2 x 3/10 | vdd | 0.431 | 0.408 | 0.019 | 0.000 |
 
-3069 ngspice runs, 0 failed, 4 processes at once, 132 s.
+3084 ngspice runs, 0 failed, 4 processes at once, 131 s.

@@ -60,4 +60,4 @@ The hand sigma is sqrt(2) A_VT / sqrt(area) / (n U_T) with A_VT = 7 mV um (sg13g
 | hvn_g | 360 | 35.7 | 1.46 | 0.32 | 1.47 | 35.4 | 1.47 | 0.20 | 1.48 |
 | hvn_h | 360 | 35.8 | 1.46 | 0.42 | 1.97 | 35.2 | 1.48 | 0.13 | 2.00 |
 
-3069 ngspice runs, 0 failed, 4 processes at once, 132 s.
+3084 ngspice runs, 0 failed, 4 processes at once, 131 s.

@@ -56,4 +56,4 @@ The hand sigma is sqrt(2) A_VT / sqrt(area) / (n U_T) with A_VT = 4.5 mV um (sg1
 | hvp_f | 144 | 39.9 | 1.33 | 0.19 | 1.35 | 40.0 | 1.33 | 0.10 | 1.35 |
 | hvp_g | 120 | 39.6 | 1.47 | 0.17 | 1.49 | 48.9 | 1.19 | 0.15 | 1.25 |
 
-3069 ngspice runs, 0 failed, 4 processes at once, 132 s.
+3084 ngspice runs, 0 failed, 4 processes at once, 131 s.

@@ -62,4 +62,4 @@ The hand sigma is sqrt(2) A_VT / sqrt(area) / (n U_T) with A_VT = 3.9 mV um (sg1
 | d_lower2u | 120 | V(XA) | 33.6 | 1.50 | -0.05 | 1.50 | 560 | 96 |
 | d_long | 150 | V(XA) | 33.0 | 1.37 | -0.19 | 1.23 | 581 | 104 |
 
-3069 ngspice runs, 0 failed, 4 processes at once, 132 s.
+3084 ngspice runs, 0 failed, 4 processes at once, 131 s.
