@@ -8,18 +8,57 @@ devices are the kit's SG13_dev PCells, loaded in plain Python from
 ``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/python``. Layers, rule values and device limits come
 from the kit's ``sg13g2_tech.json`` (``alrik/kit.py`` names each kit rule it uses).
 
+Devices and sizes
+-----------------
+
+Every transistor primitive takes the four MOS families of the kit. The checks of device, size,
+grid and finger count live in ``alrik/devices.py``, and every primitive calls them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - PCell
+     - W per finger
+     - L
+   * - sg13_lv_nmos
+     - nmos
+     - 0.15 to 10 um
+     - 0.13 to 10 um
+   * - sg13_lv_pmos
+     - pmos
+     - 0.15 to 10 um
+     - 0.13 to 10 um
+   * - sg13_hv_nmos
+     - nmosHV
+     - 0.3 to 10 um
+     - 0.45 to 10 um
+   * - sg13_hv_pmos
+     - pmosHV
+     - 0.3 to 10 um
+     - 0.4 to 10 um
+
+``w`` is the width of one finger, and a device of ``fingers`` fingers is drawn and netlisted as
+``w * fingers`` with ``ng = fingers``. The kit's limit of 10 um holds for each finger, because
+the model hands w / ng to PSP as the finger width, and the stated range of the model card is
+for that. tests/test_kit_width.py runs the kit's models on it: two fingers of 0.15 um carry
+exactly twice the current of one finger of 0.15 um, while one finger of 0.3 um carries 10 % less
+(lv) or 3 % less (hv). So ``w=10, fingers=2`` is accepted and draws a PCell of w = 20u, and
+``w=10.005`` is refused whatever the finger count.
+
 A size or setting that can't be drawn raises ``ParameterError``, which names the parameter and
-the limit, and nothing is written. For example ``mirror("sg13_lv_nmos", w=0.145, l=1.0)``
-stops with ``w = 0.145: is under the kit minimum of 0.15 um for sg13_lv_nmos``.
+the limit, and nothing is written. NaN and infinity are refused like any other bad number. For
+example ``mirror("sg13_lv_nmos", w=0.145, l=1.0)`` stops with
+``w = 0.145: is under the kit minimum of 0.15 um for sg13_lv_nmos``.
 
 Mirror
 ------
 
-``mirror(device, w, l, fingers, ratio, placement, series, cascode, cascode_w, cascode_l)``
-draws ratio[0] input units and ratio[1] output units of sg13_lv_nmos or sg13_lv_pmos in one
-row, with a dummy of the same size at each end whose gate, source and drain sit on the rail.
-A unit is ``series`` kit devices of ``fingers`` fingers of w x l, chained drain to source under
-one gate. We use series units where the channel must be longer than the kit's 10 um.
+``mirror(device, w, l, fingers, ratio, placement, series, cascode, cascode_w, cascode_l, rows)``
+draws ratio[0] input units and ratio[1] output units, with a dummy of the same size at each end
+of every row whose gate, source and drain sit on the rail. A unit is ``series`` kit devices of
+``fingers`` fingers of w x l, chained drain to source under one gate. We use series units where
+the channel must be longer than the kit's 10 um.
 
 .. list-table::
    :header-rows: 1
@@ -33,22 +72,39 @@ one gate. We use series units where the channel must be longer than the kit's 10
    * - VSS or VDD
      - rail, sources and bulks (VSS for NMOS, VDD for PMOS)
 
-The units are placed interdigitated (ABAB) or common-centroid (ABBA). A common-centroid row
-needs an even unit count on at least one side. With ``cascode=True`` a second row stacks a
-cascode unit on every unit. The input side is then a stacked diode pair, IN on the upper gate
-and the inner node on the lower gate, so both lower units see the same drain voltage and the
-cell needs no bias port.
+The units are placed interdigitated (ABAB) or common-centroid (ABBA) in one row. A
+common-centroid row needs an even unit count on at least one side. With ``rows=2`` the units are
+split over two rows, and common-centroid places the second row as the first turned end for end,
+so A and B share one centroid in x and in y, and so does every step of a series chain. mirror_n
+uses this, because its three-device chains can't be placed symmetrically in one row. Every
+result carries the centre of each device, and tests/test_primitives.py checks the centroids of
+the four matched test cells to 1 nm.
 
-Sources and drains are wired down to one Metal2 track for each net below the row, and gates up
-to a track above it. A net on more than one track is joined by a Metal1 jumper left of the rows.
+With ``cascode=True`` a second set of rows stacks a cascode unit on every unit. The input side
+is then a stacked diode pair, IN on the upper gate and the inner node on the lower gate, so both
+lower units see the same drain voltage and the cell needs no bias port.
+
+Neighbouring devices of the same kind and finger width share their edge strip when the two
+terminals there are one net, so a series chain is one stretch of diffusion and its inner nodes
+need no wire at all. The chains of a row are turned alternately, so that neighbours share the
+rail or a drain, and a dummy shares the rail where it can. Sources and drains are wired down to
+Metal2 lanes in a channel below their row, and gates up to lanes in the channel above, which the
+next row's sources and drains share. Lanes are packed along x, so nets that don't overlap share
+one, and IN and OUT never run on neighbouring lanes. A net in more than one channel is joined by
+a Metal1 column beside the rows, the rail outermost on the left, where a guard ring ties to it.
+Pitches and offsets come from the kit's Metal1, Metal2, Via1, contact and poly rules
+(``alrik/rows.py``, ``dimensions``).
 
 Guard ring
 ----------
 
 ``guard_ring(around, tap, net)`` places a result in a new cell inside a closed ring: p+ (ptap)
-around NMOS, or n+ in n-well (ntap) around PMOS. The contact rows stop short of the corners, so
-no two rows meet there (rule Cnt.b). When ``net`` is a Metal2 port of the enclosed result, the
-ring is tied to that track through a Via1. Otherwise the ring carries the port itself on Metal1.
+around NMOS, or n+ in n-well (ntap) around PMOS. The net must be the bulk of every enclosed
+device (VSS around the test NMOS, VDD around the PMOS), so a ring can't short the substrate or a
+well to a signal. A result with no device, a ring narrower than a contact row and a clearance
+under 0.5 um are refused. The contact rows stop short of the corners, so no two rows meet there
+(rule Cnt.b). When ``net`` is a Metal2 port of the enclosed result, the ring is tied to that
+track through a Via1. Otherwise the ring carries the port itself on Metal1.
 
 Rings check
 -----------
@@ -128,59 +184,118 @@ Test cells
      - Content
      - Area
    * - mirror_n
-     - sg13_lv_nmos, 1:1, three 5 um x 10 um devices in series for each lower unit and three
-       0.5 um x 10 um for each cascode unit, interdigitated, in a ptap ring on VSS
-     - 2436 um2
+     - sg13_lv_nmos, 1:1, two units on each side, each three 2.5 um x 10 um devices in series
+       with a cascode of three 0.25 um x 10 um, common-centroid in two rows, in a ptap ring on VSS
+     - 1782 um2
    * - mirror_p
-     - sg13_lv_pmos, 1:1, two 2.5 um x 10 um units on each side, common-centroid, in an ntap
-       ring on VDD
-     - 792 um2
+     - sg13_lv_pmos, 1:1, two 2.5 um x 10 um units on each side, common-centroid in one row,
+       in an ntap ring on VDD
+     - 634 um2
+   * - mirror_hvn
+     - sg13_hv_nmos, 1:1, two units on each side, each two 9 um x 10 um devices in series,
+       common-centroid in two rows, in a ptap ring on VSS
+     - 1771 um2
+   * - mirror_hvp
+     - sg13_hv_pmos, 1:1, two 10 um x 7 um units on each side, common-centroid in two rows, in
+       an ntap ring on VDD
+     - 1126 um2
    * - ring
-     - one 1 um x 1 um sg13_lv_nmos in a ptap ring on VSS and one sg13_lv_pmos in an ntap ring
-       on VDD
-     - 122 um2
-
+     - one 1 um x 1 um device of each family, each in its own ring. The two ptap rings are
+       strapped in Metal1, and the hv PMOS has its own n-well port VDDH
+     - 244 um2
    * - mirror_n_fingers
      - sg13_lv_nmos, 1:4, 0.15 um x 0.13 um with four fingers, interdigitated
-     - 200 um2
+     - 133 um2
    * - mirror_p_cascode
      - sg13_lv_pmos, 2:2 with cascode, 1 um x 0.5 um with two fingers, common-centroid
-     - 401 um2
+     - 249 um2
    * - mirror_n_series
      - sg13_lv_nmos, 1:1, two 0.3 um x 0.13 um devices in series, cascode of 0.15 um
-     - 265 um2
+     - 100 um2
    * - mirror_p_narrow
      - sg13_lv_pmos, 3:1, 0.15 um x 0.13 um with three fingers
-     - 180 um2
+     - 118 um2
+   * - mirror_hvn_small
+     - sg13_hv_nmos, 2:2, two 0.3 um x 0.45 um devices of two fingers in series, common-centroid
+       in two rows
+     - 163 um2
+   * - mirror_hvp_small
+     - sg13_hv_pmos, 1:2, 0.3 um x 0.4 um with three fingers
+     - 167 um2
 
-The last four cells have no bench. They keep the smallest sizes and the options that the two
+The cells after ring have no bench. They keep the smallest sizes and the options that the four
 mirrors leave out clean in DRC, LVS and the rings check. The areas are signoff's figures of the
-run below.
+run in Results below.
 
-Why mirror_n is built this way
-------------------------------
+The first layout had mirror_n interdigitated in one row (ABABAB, the centroids one unit pitch
+apart), with a full-length Metal2 track for every series node and IN next to OUT. The table
+compares the two placements by signoff's figures area_um2 and wiring_fF.
 
-The figures in this section come from a sizing study of schematic netlists with the benches'
-conditions. Its decks are not kept in the repository.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area before
+     - Area now
+     - Wiring before
+     - Wiring now
+   * - mirror_n
+     - 2436 um2
+     - 1782 um2
+     - 248 fF
+     - 202 fF
+   * - mirror_p
+     - 792 um2
+     - 634 um2
+     - 48 fF
+     - 39 fF
+
+In mirror_n's extracted netlist IN couples 1.4 fF to OUT (12.4 fF before) and 0.04 fF to each
+series node (10.6 fF before). Gate area is now 440 um2 of 1782 um2 (25 %, against 18 % before).
+Note that the wiring figure also holds the gate area of every device at the kit's poly rate of
+87.4 aF/um2, because the kit's Magic deck puts its poly capacitance on allpoly, which takes the
+transistor gates in. That is about 38 fF of mirror_n's 202 fF. In mirror_hvn, where eight gates
+of 90 um2 hang on IN, a layer-by-layer sum of the IN net with the deck's coefficients gives
+32 fF of wire and 63 fF of gate, 95 fF against the 103 fF that Magic extracts from IN to VSS.
+
+Mirror sizes
+------------
+
+The sizes come from a study of schematic netlists with the benches' conditions, kept as decks
+and a runner in study/ (``make study``, about two minutes on four ngspice processes). Its
+tables are in study/results/, and study/README.md explains them. Every figure in this section
+is from that run.
+
+The lv mirrors are for 10 nA and more. At 85 C the lv NMOS leaks about as much as the
+oscillator's currents, and the lv mirrors read +277 % (mirror_n) and +45 % (mirror_p) at ff_hot
+and 200 pA, and +43 % and +5.8 % at 1 nA. Every mirror below 10 nA is therefore hv.
 
 A plain 2 um x 2 um lv NMOS mirror at 10 nA with its output at VDD/2 reads 37 % high at tt,
-21 % at ss and -25 C and 164 % at ff and 85 C. This kit's lv NMOS leaks so much at 85 C that the
-diode sits at only 28 mV, deep in the linear part of weak inversion, and the output device then
-sees a far larger drain voltage than the input. The stacked cascode fixes the drain voltages of
-the lower devices to each other. That is not enough with the devices in parallel, because the
-mismatch row asks for about 150 um2 per side and so a W/L of 1.5 or more at L = 10 um. The lower
-devices then sit at 9 mV at ff and 85 C, and the cascode offset of 4 mV gave +36 %. Three
-devices in series make each unit 30 um long, lift the inner node to 50 mV at ff and 85 C, 128 mV
-at tt and 203 mV at ss and -25 C, and bring the error to +1.7 %. The PMOS mirror needs no cascode.
+21 % at ss_cold and 164 % at ff_hot, where the diode sits at only 28 mV, deep in the linear part
+of weak inversion, and the output device sees a far larger drain voltage than the input. The
+stacked cascode fixes the drain voltages of the lower devices to each other, but with the
+devices in parallel the lower drains sit at 9 and 13 mV at ff_hot and the ratio is +36 %. Three
+devices in series lift the inner node to 57 mV at ff_hot, 138 mV at tt and 215 mV at ss_cold,
+and a cascode narrow against the lower devices keeps the input cascode nearer saturation.
+Cascode widths of 0.25, 0.5, 1 and 2.5 um give +1.44, +1.75, +2.30 and +4.16 % at ff_hot, so
+mirror_n takes 0.25 um. At ss_cold IN sits at 549 mV and the output holds its ratio within 5 %
+down to 94 mV, so VDD/2 = 0.4 V leaves 0.3 V of headroom. The PMOS mirror needs no cascode.
 
-At ss and -25 C, IN sits at 0.53 V and the output holds its ratio within 5 % down to about
-0.1 V, so VDD/2 = 0.4 V leaves 0.3 V of headroom.
+For the hv NMOS the ratio at ff_hot and 200 pA is set by the diode's drain voltage. Two units of
+10 um x 10 um with two fingers put IN at 96 mV and read +3.2 %, and two devices in series in
+each unit lift IN to 161 mV and bring the error to +0.33 %. For the hv PMOS the largest term is
+the drain junction leakage to the n-well, 1.6 pA on OUT against 0.6 pA on IN, so the mirror
+keeps one finger and few units. Both hv mirrors hold their ratio within 5 % to within about
+60 mV of their rail at ss_cold. The hv NMOS threshold mismatch of 7 mV um asks for about
+190 um2 a side at 2 %, and we size for a hand sigma near 1.5 % or below, because the sigma of 30
+samples moves by up to 0.7 points from one draw to another.
 
 Results
 -------
 
 These figures are from ``signoff run signoff/primitives.toml`` on the extracted netlists
-(report build/signoff/primitives/report.json), 10 nA into IN and OUT at VDD/2.
+(report build/signoff/primitives/report.json, spec/values.csv), with the output at VDD/2.
+The lv mirrors run at 10 nA, the hv mirrors at 200 pA, 1 nA and 10 nA.
 
 .. list-table::
    :header-rows: 1
@@ -193,19 +308,58 @@ These figures are from ``signoff run signoff/primitives.toml`` on the extracted 
      - sigma, 30 seeds at tt
    * - mirror_n ratio_error_pct
      - -5 to 5 %, sigma below 2 %
-     - -0.037 %
-     - -0.045 %
-     - 1.671 %
-     - 1.250 %
+     - -0.088 %
+     - -0.071 %
+     - 1.442 %
+     - 1.382 %
    * - mirror_p ratio_error_pct
      - -5 to 5 %, sigma below 2 %
      - 0.175 %
      - 0.024 %
-     - 0.590 %
-     - 1.281 %
+     - 0.589 %
+     - 1.176 %
+   * - mirror_hvn ratio_error_pct, 200 pA
+     - -5 to 5 %, sigma below 2 %
+     - 0.047 %
+     - -0.024 %
+     - 0.331 %
+     - 1.203 %
+   * - mirror_hvn ratio_error_pct, 1 nA
+     - -5 to 5 %
+     - 0.026 %
+     - -0.046 %
+     - 0.127 %
+     -
+   * - mirror_hvn ratio_error_pct, 10 nA
+     - -5 to 5 %, sigma below 2 %
+     - -0.006 %
+     - -0.101 %
+     - 0.098 %
+     - 1.166 %
+   * - mirror_hvp ratio_error_pct, 200 pA
+     - -5 to 5 %, sigma below 2 %
+     - 0.036 %
+     - -0.076 %
+     - 0.734 %
+     - 1.384 %
+   * - mirror_hvp ratio_error_pct, 1 nA
+     - -5 to 5 %
+     - -0.001 %
+     - -0.098 %
+     - 0.260 %
+     -
+   * - mirror_hvp ratio_error_pct, 10 nA
+     - -5 to 5 %, sigma below 2 %
+     - -0.046 %
+     - -0.128 %
+     - 0.111 %
+     - 1.370 %
 
-``make crossings`` runs both benches outside CI at the crossings of the specification's ranges
-(signoff/crossings.toml). Every crossing met the ratio row.
+``make crossings`` runs the four benches outside CI at the crossings of the specification's
+ranges (signoff/crossings.toml) on the extracted netlists of the last sign-off run. Every
+crossing met the ratio rows. The worst are +1.02 % for mirror_n (ff_hot_low), +0.50 % for
+mirror_p (sf_hot_high), +0.27 % for mirror_hvn (ff_hot_low, 200 pA) and +0.66 % for mirror_hvp
+(sf_hot_high, 200 pA).
 
 .. list-table::
    :header-rows: 1
@@ -214,38 +368,56 @@ These figures are from ``signoff run signoff/primitives.toml`` on the extracted 
      - Process, VDD, temperature
      - mirror_n
      - mirror_p
+     - mirror_hvn, 200 pA
+     - mirror_hvp, 200 pA
    * - ss_cold_low
      - ss, 0.8 V, -25 C
-     - -0.045 %
+     - -0.071 %
      - 0.024 %
+     - -0.024 %
+     - -0.076 %
    * - ss_hot_low
      - ss, 0.8 V, 85 C
-     - 0.041 %
+     - -0.015 %
      - 0.157 %
+     - 0.057 %
+     - 0.193 %
    * - ff_hot_low
      - ff, 0.8 V, 85 C
-     - 0.992 %
+     - 1.021 %
      - 0.368 %
+     - 0.268 %
+     - 0.420 %
    * - ff_cold_high
      - ff, 1.2 V, -25 C
-     - -0.105 %
+     - -0.172 %
      - 0.377 %
+     - 0.104 %
+     - 0.072 %
    * - sf_cold_low
      - sf, 0.8 V, -25 C
-     - -0.052 %
+     - -0.087 %
      - 0.120 %
+     - -0.015 %
+     - -0.040 %
    * - sf_hot_high
      - sf, 1.2 V, 85 C
-     - 0.395 %
+     - 0.179 %
      - 0.497 %
+     - 0.134 %
+     - 0.661 %
    * - fs_cold_low
      - fs, 0.8 V, -25 C
-     - -0.090 %
+     - -0.145 %
      - 0.055 %
+     - 0.006 %
+     - -0.065 %
    * - fs_hot_high
      - fs, 1.2 V, 85 C
-     - 1.019 %
+     - 0.639 %
      - 0.393 %
+     - 0.206 %
+     - 0.534 %
 
 The test cells hold no resistor or capacitor, so the passive corners do not bear on them.
 
@@ -253,16 +425,44 @@ Checks against hand calculation and a second simulation
 -------------------------------------------------------
 
 In weak inversion the ratio sigma of a 1:1 mirror is sqrt(2) A_VT / sqrt(W L) / (n U_T), with
-W L the gate area of one side and A_VT from the kit's mismatch library (3.9 mV um for lv NMOS,
-2.2 mV um for lv PMOS). With n U_T read off the simulated diode at tt (34.3 mV and 35.2 mV),
-this gives 1.31 % for mirror_n (150 um2) and 1.25 % for mirror_p (50 um2), against the 1.25 %
-and 1.28 % of the 30-seed run above.
+W L the gate area of one side and A_VT from the kit's mismatch libraries (3.9 mV um for lv NMOS,
+7 mV um for hv NMOS and 4.5 mV um for hv PMOS). With n U_T read off the
+simulated diode at tt in the study, this gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Gate area of one side
+     - n U_T
+     - Hand sigma
+     - signoff, 30 seeds
+   * - mirror_n
+     - 150 um2
+     - 33.0 mV
+     - 1.37 %
+     - 1.38 %
+   * - mirror_hvn, 200 pA
+     - 360 um2
+     - 35.4 mV
+     - 1.47 %
+     - 1.20 %
+   * - mirror_hvp, 200 pA
+     - 140 um2
+     - 39.8 mV
+     - 1.35 %
+     - 1.38 %
+
+The study's own 30-sample runs of the schematic give 1.36 %, 1.49 % and 1.20 %, and tests/test_study.py
+checks the hand formula at the mirror_hvn point.
 
 The ratio itself is compared with a second simulation in tests/test_mirror_ratio.py. The
 output device alone is simulated at the diode's gate voltage, once at the diode's own drain
 voltage and once at VDD/2 (tests/cases/mirror_p_single.sp), and the ratio of the two currents
-is held against the mirror_p bench at tt: 0.206 % against 0.173 %. The 0.033 points between
-them are the gate current of the two devices, 3 pA of the 10 nA. Because that error is small,
-the same test also runs the mirror_n bench on a plain two-device NMOS mirror
-(tests/cases/mirror_n_plain.spice), where the bench reads 25.07 % and the single device 25.07 %,
-so a factor of 2 or a swapped sense shows at once.
+is held against the mirror_p bench at tt, within 0.03 points of the gate current of the two
+devices. Because that error is small, the same test also runs the mirror_n bench on a plain
+two-device NMOS mirror (tests/cases/mirror_n_plain.spice), where the bench and the single device
+both read 25.07 %, so a factor of 2 or a swapped sense shows at once. The hv benches measure the
+input current through a sense source. They are run on hv mirrors of one input and two output
+devices (tests/cases/mirror_hv_double.spice), where they read +100.1 % (NMOS) and +99.9 % (PMOS)
+against the same figure, within 0.002 points, from the output devices alone.

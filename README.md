@@ -5,26 +5,28 @@ alrik is a Python library of IHP SG13G2 layout primitives built on klayout.db an
 ```python
 from alrik import mirror, guard_ring
 
-core = mirror("sg13_lv_nmos", w=2.5, l=10.0, ratio=(2, 2), placement="common_centroid",
-              cascode=True, cascode_l=2.0, name="mirror_n_core")
-cell = guard_ring(around=core, tap="ptap", net="VSS", name="mirror_n")
-cell.write_gds("build/gds/mirror_n.gds")
-cell.write_spice("build/netlist/mirror_n.spice")
+core = mirror("sg13_hv_nmos", w=9.0, l=10.0, ratio=(2, 2), series=2, rows=2, placement="common_centroid",
+              name="mirror_hvn_core")
+cell = guard_ring(around=core, tap="ptap", net="VSS", name="mirror_hvn")
+cell.write_gds("build/gds/mirror_hvn.gds")
+cell.write_spice("build/netlist/mirror_hvn.spice")
 ```
 
 ## What is built
 
 | Primitive | Module | Test cell |
 |---|---|---|
-| Mirror of sg13_lv_nmos or sg13_lv_pmos, with dummies, interdigitated or common-centroid, series units, optional cascode | alrik/mirror.py | mirror_n, mirror_p, and four cells of other sizes and options |
+| Mirror of sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos or sg13_hv_pmos, with dummies, interdigitated or common-centroid in one or two rows, series units, optional cascode | alrik/mirror.py | mirror_n, mirror_p, mirror_hvn, mirror_hvp, and six cells of other sizes and options |
 | Single transistor with its source on the rail | alrik/mirror.py | inside ring |
-| Guard ring, p+ around NMOS or n+ in n-well around PMOS | alrik/guard_ring.py | ring, and around both mirrors |
+| Guard ring, p+ around NMOS or n+ in n-well around PMOS, on the devices' bulk | alrik/guard_ring.py | ring, and around every mirror |
 
-The rings check (alrik/rings.py) is our own. It reads a GDS with KLayout and reports, for each device group listed in signoff/rings/, whether a closed ring of the right tap type encloses the group and is tied to the named net. We need it because the sign-off extraction gives R and C only.
+Every primitive checks its device, sizes, grid and counts through alrik/devices.py before it draws. The lv mirrors are for currents of 10 nA and more. Below that the lv devices leak as much as they carry at 85 C, so the oscillator's pA mirrors are hv.
+
+The rings check (alrik/rings.py) is our own. It reads a GDS with KLayout and reports, for each device group listed in signoff/rings/, whether a closed ring of the right tap type encloses the group, shares its well and is tied to the named net, and it fails any MOS gate of the cell that is in no group and not listed as standing outside one. We need it because the sign-off extraction gives R and C only.
 
 The other primitives, every xo32k cell and the hand-over views are not built yet. signoff/pending lists each of them.
 
-doc/primitives.rst describes the test cells, their benches and results. doc/design_review.rst keeps the design review of the xo32k plan, and doc/xo32k.rst the rules that the review set for the parts that are not built yet.
+doc/primitives.rst describes the primitives, the test cells, their benches and results. The mirror sizes come from a study of schematic netlists kept in study/ (`make study`, outside CI), and `make crossings` runs the mirror benches at the crossing corners on the extracted netlists of the last sign-off run. doc/design_review.rst keeps the design review of the xo32k plan, and doc/xo32k.rst the rules that the review set for the parts that are not built yet.
 
 ## Tools
 
@@ -52,8 +54,9 @@ python3 -m pip install -e ".[test]" && make test
 |---|---|
 | alrik/ | the primitive library, the test cells, the rings check and the benches (alrik/benches/) |
 | xo32k/ | crystal model and sizing code of the oscillator |
+| study/ | the mirror sizing study: decks, runner and result tables |
 | signoff/ | the sign-off configuration, the copied limits, the rings groups and signoff/pending |
-| tests/ | unit tests, our own inputs (tests/cases/), files from elsewhere (tests/fixtures/) and planted faults (tests/faults/) |
+| tests/ | unit tests, our own inputs and generators of damaged layouts (tests/cases/), files from elsewhere (tests/fixtures/) and planted faults (tests/faults/) |
 | doc/ | design review and design notes |
 
 The specification files signoff/*.limits.toml are copies of the locked ones and are never edited.
