@@ -82,7 +82,7 @@ class Outline:
 
 
 def _text(value):
-    return f"{snap(value, 0.001):g}u"
+    return f"{snap(value, kit.DBU):g}u"
 
 
 def _boxes(cell, name):
@@ -489,7 +489,7 @@ def _draw_row(cell, placed, bottom, rail, devices):
                 rect(cell, "Metal1", min(ends) - size["strip_half"], pad_y - size["pad_metal"],
                      max(ends) + size["strip_half"], pad_y + size["pad_metal"])
         activ = shape.activ
-        centre = (snap(item.x + (activ[0] + activ[2]) / 2, 0.001), snap(bottom + (activ[1] + activ[3]) / 2, 0.001))
+        centre = (snap(item.x + (activ[0] + activ[2]) / 2, kit.DBU), snap(bottom + (activ[1] + activ[3]) / 2, kit.DBU))
         devices.append(_device(item.slot, rail, centre))
 
 
