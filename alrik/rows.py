@@ -411,7 +411,7 @@ def _draw_connections(cell, placed_rows, bottoms, points, lanes, lane_y):
         if point.up:
             start = bottoms[point.row] + max(item.outline.activ[3] for item in placed) + size["pad_rise"]
         else:
-            start = bottoms[point.row] + min(item.outline.strip_bottom for item in placed)
+            start = bottoms[point.row] + max(item.outline.strip_bottom for item in placed)
         low, high = sorted((start, target))
         rect(cell, "Metal1", point.x - size["strip_half"], low, point.x + size["strip_half"], high)
         vias.setdefault(target, []).append((point.x, point.net))
@@ -527,7 +527,7 @@ def _fill_small_strips(cell, placed_rows, bottoms, points, wired):
         width = 2 * size["strip_half"]
         if width * height >= rule("metal1_area"):
             continue
-        bottom = bottoms[point.row] + min(item.outline.strip_bottom for item in placed)
+        bottom = bottoms[point.row] + max(item.outline.strip_bottom for item in placed)
         extra = snap_up(rule("metal1_area") / width - height)
         rect(cell, "Metal1", point.x - size["strip_half"], bottom - extra, point.x + size["strip_half"], bottom)
 
