@@ -77,6 +77,20 @@ def kit_root():
     return path
 
 
+def ngspice_folder():
+    return kit_root() / "libs.tech/ngspice"
+
+
+def write_spiceinit(folder):
+    """A .spiceinit for batch runs in folder: one thread and the kit's compiled models."""
+    osdi = sorted((ngspice_folder() / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise RuntimeError(f"no OSDI models under {ngspice_folder() / 'osdi'}")
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
 @lru_cache(maxsize=None)
 def tech_params():
     path = kit_root() / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"

@@ -31,7 +31,7 @@ def mirror_hvp():
     return guard_ring(mirror(name="mirror_hvp_core", **MIRROR_HVP), tap="ntap", net="VDD", name="mirror_hvp")
 
 
-# Options the two mirrors above leave out, kept clean in DRC and LVS
+# Sizes and options the four mirrors above leave out, kept clean in DRC and LVS
 VARIANTS = {
     "mirror_n_fingers": (dict(device="sg13_lv_nmos", w=0.15, l=0.13, fingers=4, ratio=(1, 4)), "ptap", "VSS"),
     "mirror_p_cascode": (dict(device="sg13_lv_pmos", w=1.0, l=0.5, fingers=2, ratio=(2, 2),

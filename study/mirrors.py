@@ -18,6 +18,7 @@ from string import Template
 
 from alrik.core import ParameterError
 from alrik.devices import check_transistor
+from alrik.kit import write_spiceinit
 
 STUDY = Path(__file__).resolve().parent
 DECKS = STUDY / "decks"
@@ -271,12 +272,10 @@ def probes(mirror, names):
 
 
 def spiceinit(folder):
-    osdi = sorted((MODELS / "osdi").glob("*.osdi"))
-    if not osdi:
-        raise SystemExit(f"mirrors: no OSDI models under {MODELS / 'osdi'}")
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    try:
+        write_spiceinit(folder)
+    except RuntimeError as error:
+        raise SystemExit(f"mirrors: {error}") from None
 
 
 # Warnings such as a singular matrix on the first iteration are left out, because gmin or source stepping

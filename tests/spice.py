@@ -3,9 +3,10 @@
 import os
 import re
 import subprocess
-from pathlib import Path
 
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice")
+from alrik.kit import ngspice_folder, write_spiceinit
+
+MODELS = ngspice_folder()
 
 
 def figure(text, name):
@@ -16,9 +17,7 @@ def figure(text, name):
 
 
 def ngspice(deck, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in sorted(MODELS.glob("osdi/*.osdi"))]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    write_spiceinit(folder)
     path = folder / "deck.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder, timeout=300,

@@ -25,3 +25,11 @@ def test_model_scales_each_finger(currents, family):
 def test_one_wide_finger_differs(currents, family):
     # The same total width in one finger is another device, which shows the sense of the test above
     assert abs(currents[f"{family}_wide"] / currents[f"{family}_two"] - 1) > 0.02
+
+
+def test_spiceinit_without_models_fails(tmp_path, monkeypatch):
+    from alrik import kit
+
+    monkeypatch.setattr(kit, "ngspice_folder", lambda: tmp_path / "empty")
+    with pytest.raises(RuntimeError, match="no OSDI models"):
+        kit.write_spiceinit(tmp_path / "run")
