@@ -144,6 +144,67 @@ def via1(cell, x, y):
     rect(cell, "Metal2", x - metal2, y - metal2, x + metal2, y + metal2)
 
 
+def cut_rules(cut):
+    """(size, space, lower enclosure, upper enclosure) of a cut layer."""
+    if cut == "Via1":
+        return rule("via1_size"), rule("via1_space"), rule("metal1_via1_endcap"), rule("metal2_via1_endcap")
+    if cut == "TopVia1":
+        return (rule("topvia1_size"), rule("topvia1_space"), rule("metal5_topvia1_enclosure"),
+                rule("topmetal1_topvia1_enclosure"))
+    return rule("via_size"), rule("via_space"), rule("metal_via_endcap"), rule("metal_via_endcap")
+
+
+def metal_least(metal):
+    """(width, area) a lone pad on a metal must reach."""
+    if metal == "Metal1":
+        return rule("metal1_width"), rule("metal1_area")
+    if metal == "TopMetal1":
+        return rule("topmetal1_width"), 0.0
+    return rule("Mn_a"), rule("metal2_area")
+
+
+def via_stack(cell, x, y, lower, upper, columns=1, rows=1):
+    """Cuts from metal `lower` up to metal `upper`, centred on (x, y), with a pad on every metal between.
+
+    Each cut layer gets the largest array of its own pitch that fits the columns x rows of the
+    smallest cut, so the stack's footprint does not grow with its height. Returns the pads by metal.
+    """
+    first, last = kit.METALS.index(lower), kit.METALS.index(upper)
+    if first >= last:
+        raise ValueError(f"a via stack runs upwards, not from {lower} to {upper}")
+    x, y = snap(x), snap(y)
+    size, space, _, _ = cut_rules("Via1")
+    span_x = columns * size + (columns - 1) * space
+    span_y = rows * size + (rows - 1) * space
+    pads = {}
+    for level in range(first, last):
+        cut = kit.CUTS[level]
+        size, space, below, above = cut_rules(cut)
+        width, height = max(span_x, size), max(span_y, size)
+        xs = cut_positions(x - width / 2, x + width / 2, size, space)
+        ys = cut_positions(y - height / 2, y + height / 2, size, space)
+        for cut_x in xs:
+            for cut_y in ys:
+                rect(cell, cut, cut_x, cut_y, cut_x + size, cut_y + size)
+        extent = (xs[0], ys[0], xs[-1] + size, ys[-1] + size)
+        for metal, margin in ((kit.METALS[level], below), (kit.METALS[level + 1], above)):
+            box = [extent[0] - margin, extent[1] - margin, extent[2] + margin, extent[3] + margin]
+            if metal in pads:
+                old = pads[metal]
+                box = [min(box[0], old[0]), min(box[1], old[1]), max(box[2], old[2]), max(box[3], old[3])]
+            pads[metal] = box
+    for metal, box in pads.items():
+        least_width, least_area = metal_least(metal)
+        width, height = box[2] - box[0], box[3] - box[1]
+        grown = max(height, least_width)
+        grow_x = snap_up(max(0.0, least_width - width, least_area / grown - width) / 2)
+        grow_y = snap_up(max(0.0, least_width - height) / 2)
+        box = [snap(box[0] - grow_x), snap(box[1] - grow_y), snap(box[2] + grow_x), snap(box[3] + grow_y)]
+        rect(cell, metal, *box)
+        pads[metal] = tuple(box)
+    return pads
+
+
 def snap(value, grid=None):
     grid = grid or rule("grid")
     return round(round(value / grid) * grid, 6)

@@ -23,12 +23,36 @@ LAYERS = {
     "Metal2": (10, 0),
     "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Via3": (49, 0),
+    "Via4": (66, 0),
+    "TopVia1": (125, 0),
+    "MIM": (36, 0),
+    "Vmim": (129, 0),
+    "PWell": (46, 0),
     "NWell": (31, 0),
     "nBuLay": (32, 0),
     "ThickGateOx": (44, 0),
+    "Recog.diode": (99, 31),
 }
+
+# Metals from the bottom, and the cut above each one
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+CUTS = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
 
 # Kit rule names (sg13g2_tech.json) behind the values the primitives use
 RULES = {
@@ -50,6 +74,15 @@ RULES = {
     "via1_space": "V1_b",
     "metal2_space": "Mn_b",
     "metal2_area": "Mn_d",
+    "via_size": "Vn_a",
+    "via_space": "Vn_b",
+    "metal_via_endcap": "Vn_c1",
+    "topvia1_size": "TV1_a",
+    "topvia1_space": "TV1_b",
+    "metal5_topvia1_enclosure": "TV1_c",
+    "topmetal1_topvia1_enclosure": "TV1_d",
+    "topmetal1_width": "TM1_a",
+    "topmetal1_space": "TM1_b",
     "activ_space": "Act_b",
     "nwell_activ_enclosure": "NW_c",
     "nwell_thick_activ_enclosure": "NW_c1",
@@ -114,6 +147,15 @@ def rule(name):
     if key not in params:
         raise KeyError(f"the kit has no rule {key}")
     return float(params[key])
+
+
+def si(text):
+    """A kit value with an SI suffix, such as '8p' or '1.5m', as a plain number."""
+    if isinstance(text, (int, float)):
+        return float(text)
+    text = text.strip()
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}.get(text[-1:])
+    return float(text[:-1]) * scale if scale else float(text)
 
 
 def device_limits(device):
