@@ -1,7 +1,8 @@
 """SG13G2 layout primitives on klayout.db and the kit's SG13_dev PCells."""
 
+from .cc_pair import cc_pair
 from .core import ParameterError, Result, assemble, new_layout
 from .guard_ring import guard_ring
 from .mirror import mirror, transistor
 
-__all__ = ["ParameterError", "Result", "assemble", "guard_ring", "mirror", "new_layout", "transistor"]
+__all__ = ["ParameterError", "Result", "assemble", "cc_pair", "guard_ring", "mirror", "new_layout", "transistor"]

@@ -265,8 +265,13 @@ def channel_of(point):
     return point.row + 1 if point.up else point.row
 
 
-def assign_lanes(points, wired, rail, apart, centre):
-    """Lanes of every channel, and the side (left or right) of every net that spans channels."""
+def assign_lanes(points, wired, rail, apart, centre, sides=None):
+    """Lanes of every channel, and the side (left or right) of every net that spans channels.
+
+    sides fixes the side of some nets ('left', 'right' or 'both'); the others go to the side of
+    their mean x, and the rail to the left unless it is fixed.
+    """
+    fixed = dict(sides or {})
     channels = {}
     for point in points:
         if point.net in wired:
@@ -278,7 +283,9 @@ def assign_lanes(points, wired, rail, apart, centre):
             spans.setdefault(point.net, set()).add(number)
     sides = {}
     for net, found in spans.items():
-        if net == rail:
+        if net in fixed:
+            sides[net] = fixed[net]
+        elif net == rail:
             sides[net] = "left"
         elif len(found) > 1:
             xs = [point.x for point in points if point.net == net]
@@ -304,9 +311,9 @@ def assign_lanes(points, wired, rail, apart, centre):
                 if high - low < size["lane_length"]:
                     middle = (low + high) / 2
                     low, high = middle - size["lane_length"] / 2, middle + size["lane_length"] / 2
-                if sides.get(net) == "left":
+                if sides.get(net) in ("left", "both"):
                     low = -math.inf
-                if sides.get(net) == "right":
+                if sides.get(net) in ("right", "both"):
                     high = math.inf
                 intervals.append((low, high, net))
             for low, high, net in sorted(intervals, key=lambda item: (item[0], item[2])):
@@ -337,20 +344,27 @@ def _fits(taken, index, low, high, net, apart):
 
 # Drawing
 
-def draw_rows(cell, rows, rail, port_names, apart=()):
+def draw_rows(cell, rows, rail, port_names, apart=(), sides=None):
     """Places and wires rows bottom to top. Returns (ports, devices).
 
     Every row has a channel of Metal2 lanes below it for its sources and drains and one above it
     for its gates. A net in more than one channel is joined by a Metal1 column beside the rows,
-    on the left for the rail so that a ring can reach it.
+    on the left for the rail so that a ring can reach it. sides ({net: 'left', 'right' or 'both'})
+    fixes a net's column side, and the columns of those nets come first on their side, in its order.
+    The rail, if fixed, stays outermost.
     """
+    sides = dict(sides or {})
+    for net, side in sides.items():
+        if side not in ("left", "right", "both"):
+            raise ValueError(f"a column of {net} can't be fixed on side {side!r}")
     library = Library(cell.layout())
     placed_rows = [place_row(row, library, rail) for row in rows]
     width = _centre_rows(placed_rows)
 
     points = connection_points(placed_rows, rail)
     wired = wired_nets(points, set(port_names))
-    lanes, sides = assign_lanes(points, wired, rail, apart, width / 2)
+    fixed = sides
+    lanes, sides = assign_lanes(points, wired, rail, apart, width / 2, fixed)
     bottoms, lane_y = _stack(placed_rows, lanes)
 
     devices = []
@@ -358,7 +372,7 @@ def draw_rows(cell, rows, rail, port_names, apart=()):
         _draw_row(cell, placed, bottom, rail, devices)
     vias, verticals = _draw_connections(cell, placed_rows, bottoms, points, lanes, lane_y)
     _fill_small_strips(cell, placed_rows, bottoms, points, wired)
-    columns = _draw_columns(cell, placed_rows, lanes, lane_y, sides, rail, vias, verticals)
+    columns = _draw_columns(cell, placed_rows, lanes, lane_y, sides, rail, vias, verticals, list(fixed))
     _draw_vias(cell, vias)
     _check_verticals(verticals)
     ports = _draw_lanes(cell, lanes, lane_y, columns, port_names)
@@ -419,19 +433,23 @@ def _draw_connections(cell, placed_rows, bottoms, points, lanes, lane_y):
     return vias, verticals
 
 
-def _draw_columns(cell, placed_rows, lanes, lane_y, sides, rail, vias, verticals):
-    """Metal1 columns beside the rows, the rail outermost on the left. Returns the x of each net's column."""
+def _draw_columns(cell, placed_rows, lanes, lane_y, sides, rail, vias, verticals, first=()):
+    """Metal1 columns beside the rows, the rail outermost. Returns the x of each column by (net, side).
+
+    Nets in `first` take the innermost columns in that order, the rest follow by name.
+    """
     size = dimensions()
     edges = {"left": min(item.x + item.outline.bbox[0] for placed in placed_rows for item in placed),
              "right": max(item.x + item.outline.bbox[2] for placed in placed_rows for item in placed)}
     columns = {}
     for side, sign in (("left", -1), ("right", 1)):
-        nets = sorted(net for net, found in sides.items() if found == side and net != rail)
-        if side == "left":
+        nets = sorted((net for net, found in sides.items() if found in (side, "both") and net != rail),
+                      key=lambda net: (first.index(net) if net in first else len(first), net))
+        if sides.get(rail) in (side, "both"):
             nets.append(rail)
         for step, net in enumerate(nets):
-            columns[net] = snap(edges[side] + sign * (size["column_offset"] + step * size["lane_pitch"]))
-    for net, x in columns.items():
+            columns[(net, side)] = snap(edges[side] + sign * (size["column_offset"] + step * size["lane_pitch"]))
+    for (net, _), x in columns.items():
         ys = [lane_y[(lane.channel, lane.index)] for lane in lanes if lane.net == net]
         if len(ys) < 2:
             continue
@@ -448,8 +466,8 @@ def _draw_lanes(cell, lanes, lane_y, columns, port_names):
     longest = {}
     for lane in lanes:
         y = lane_y[(lane.channel, lane.index)]
-        low = lane.low if math.isfinite(lane.low) else columns[lane.net] - half
-        high = lane.high if math.isfinite(lane.high) else columns[lane.net] + half
+        low = lane.low if math.isfinite(lane.low) else columns[(lane.net, "left")] - half
+        high = lane.high if math.isfinite(lane.high) else columns[(lane.net, "right")] + half
         box = rect(cell, "Metal2", snap(low), snap(y - half), snap(high), snap(y + half))
         if lane.net in port_names and (lane.net not in longest or box.width() > longest[lane.net].width()):
             longest[lane.net] = box

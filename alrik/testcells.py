@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import assemble, guard_ring, mirror, new_layout, transistor
+from . import assemble, cc_pair, guard_ring, mirror, new_layout, transistor
 from .core import rect
 
 # Sizes in um; the benches and doc/primitives.rst give the reasons
@@ -13,6 +13,10 @@ MIRROR_N = dict(device="sg13_lv_nmos", w=2.5, l=10.0, ratio=(2, 2), series=3, ro
 MIRROR_P = dict(device="sg13_lv_pmos", w=2.5, l=10.0, ratio=(2, 2), placement="common_centroid")
 MIRROR_HVN = dict(device="sg13_hv_nmos", w=9.0, l=10.0, ratio=(2, 2), series=2, rows=2, placement="common_centroid")
 MIRROR_HVP = dict(device="sg13_hv_pmos", w=10.0, l=7.0, ratio=(2, 2), rows=2, placement="common_centroid")
+
+
+# The slicer's crossing pair on XI and XO
+CC_PAIR = dict(device="sg13_lv_pmos", w=2.0, l=2.0, units=4, rows=2)
 
 
 def mirror_n():
@@ -31,6 +35,10 @@ def mirror_hvp():
     return guard_ring(mirror(name="mirror_hvp_core", **MIRROR_HVP), tap="ntap", net="VDD", name="mirror_hvp")
 
 
+def cc_pair_cell():
+    return guard_ring(cc_pair(name="cc_pair_core", **CC_PAIR), tap="ntap", net="VDD", name="cc_pair")
+
+
 # Sizes and options the four mirrors above leave out, kept clean in DRC and LVS
 VARIANTS = {
     "mirror_n_fingers": (dict(device="sg13_lv_nmos", w=0.15, l=0.13, fingers=4, ratio=(1, 4)), "ptap", "VSS"),
@@ -45,7 +53,18 @@ VARIANTS = {
 }
 
 
+PAIR_VARIANTS = {
+    "cc_pair_n_cascode": (dict(device="sg13_lv_nmos", w=1.0, l=0.5, units=4, cascode=True, cascode_w=0.5), "ptap",
+                          "VSS"),
+    "cc_pair_hvp": (dict(device="sg13_hv_pmos", w=0.6, l=1.0, fingers=2, units=8, rows=2), "ntap", "VDD"),
+    "cc_pair_hvn_rows": (dict(device="sg13_hv_nmos", w=1.0, l=1.0, units=8, rows=4), "ptap", "VSS"),
+}
+
+
 def variant(name):
+    if name in PAIR_VARIANTS:
+        settings, tap, net = PAIR_VARIANTS[name]
+        return guard_ring(cc_pair(name=f"{name}_core", **settings), tap=tap, net=net, name=name)
     settings, tap, net = VARIANTS[name]
     return guard_ring(mirror(name=f"{name}_core", **settings), tap=tap, net=net, name=name)
 
@@ -76,8 +95,9 @@ def ring():
     return result
 
 
-CELLS = {"mirror_n": mirror_n, "mirror_p": mirror_p, "mirror_hvn": mirror_hvn, "mirror_hvp": mirror_hvp, "ring": ring}
-CELLS.update({name: (lambda name=name: variant(name)) for name in VARIANTS})
+CELLS = {"mirror_n": mirror_n, "mirror_p": mirror_p, "mirror_hvn": mirror_hvn, "mirror_hvp": mirror_hvp, "ring": ring,
+         "cc_pair": cc_pair_cell}
+CELLS.update({name: (lambda name=name: variant(name)) for name in list(VARIANTS) + list(PAIR_VARIANTS)})
 
 
 def main(argv=None):
