@@ -6,7 +6,7 @@ import klayout.db as db
 
 from . import kit
 from .core import Device, ParameterError, Port, Result, new_layout, rect, snap, unique_name, via1
-from .devices import check_count, check_transistor
+from .devices import check_cascode, check_count, check_transistor
 from .mirror import _arrange, sequence
 from .rows import LayoutError, Slot, dimensions, draw_rows
 
@@ -41,12 +41,7 @@ def cc_pair(device, w, l, fingers=1, units=4, rows=2, cascode=False, cascode_w=N
     if units % (2 * rows):
         raise ParameterError("units", units, f"must be a multiple of 2 x rows ({2 * rows}), so that every row is "
                              "symmetric (ABBA) and holds as many A as B units")
-    if not isinstance(cascode, bool):
-        raise ParameterError("cascode", cascode, "must be True or False")
-    cascode_w = w if cascode_w is None else cascode_w
-    cascode_l = l if cascode_l is None else cascode_l
-    if cascode:
-        check_transistor(device, cascode_w, cascode_l, fingers, prefix="cascode_")
+    cascode_w, cascode_l = check_cascode(device, w, l, fingers, cascode, cascode_w, cascode_l)
 
     rail = "VSS" if kit.DEVICES[device]["kind"] == "n" else "VDD"
     layout = layout or new_layout()

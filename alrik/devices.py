@@ -64,3 +64,14 @@ def check_transistor(device, w, l, fingers, prefix=""):
     check_size(device, f"{prefix}w", w, "w")
     check_size(device, f"{prefix}l", l, "l")
     check_fingers(device, f"{prefix}fingers", fingers)
+
+
+def check_cascode(device, w, l, fingers, cascode, cascode_w, cascode_l):
+    """The cascode's size, which defaults to the lower device's. Returns (cascode_w, cascode_l)."""
+    if not isinstance(cascode, bool):
+        raise ParameterError("cascode", cascode, "must be True or False")
+    cascode_w = w if cascode_w is None else cascode_w
+    cascode_l = l if cascode_l is None else cascode_l
+    if cascode:
+        check_transistor(device, cascode_w, cascode_l, fingers, prefix="cascode_")
+    return cascode_w, cascode_l

@@ -4,7 +4,7 @@ import dataclasses
 
 from . import kit
 from .core import ParameterError, Result, new_layout, unique_name
-from .devices import check_count, check_device, check_transistor
+from .devices import check_cascode, check_count, check_transistor
 from .rows import Slot, draw_rows, shared_strips
 
 PLACEMENTS = ("interdigitated", "common_centroid")
@@ -58,12 +58,7 @@ def mirror(device, w, l, fingers=1, ratio=(1, 1), placement="interdigitated", se
         raise ParameterError("ratio", ratio, f"at most {MOST_DEVICES} devices fit in one mirror, and {series} make a unit")
     if placement not in PLACEMENTS:
         raise ParameterError("placement", placement, f"must be one of {', '.join(PLACEMENTS)}")
-    if not isinstance(cascode, bool):
-        raise ParameterError("cascode", cascode, "must be True or False")
-    cascode_w = w if cascode_w is None else cascode_w
-    cascode_l = l if cascode_l is None else cascode_l
-    if cascode:
-        check_transistor(device, cascode_w, cascode_l, fingers, prefix="cascode_")
+    cascode_w, cascode_l = check_cascode(device, w, l, fingers, cascode, cascode_w, cascode_l)
     orders = row_orders(ratio, placement, rows)
 
     rail = "VSS" if kit.DEVICES[device]["kind"] == "n" else "VDD"

@@ -95,6 +95,65 @@ a Metal1 column beside the rows, the rail outermost on the left, where a guard r
 Pitches and offsets come from the kit's Metal1, Metal2, Via1, contact and poly rules
 (``alrik/rows.py``, ``dimensions``).
 
+Common-centroid pair
+--------------------
+
+``cc_pair(device, w, l, fingers, units, rows, cascode, cascode_w, cascode_l)`` draws two equal
+sides A and B of ``units`` devices each for a differential pair, with a shared source (the tail)
+and a dummy at each end of every row whose gate, source and drain sit on the rail. For example,
+the slicer's crossing pair is::
+
+    from alrik import cc_pair, guard_ring
+
+    pair = cc_pair("sg13_lv_pmos", w=2.0, l=2.0, units=4, rows=2)
+    cell = guard_ring(pair, tap="ntap", net="VDD")
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - GA, GB
+     - gates of side A and side B
+   * - DA, DB
+     - drains (on the cascodes, with ``cascode=True``)
+   * - S
+     - shared source, the tail
+   * - GC
+     - cascode gate, only with ``cascode=True``
+   * - VSS or VDD
+     - rail, bulks and dummies (VSS for NMOS, VDD for PMOS)
+
+One row is drawn and wired once, in a symmetric order (ABBA, or ABABBABA for eight units a row),
+with the columns of A on the left and those of B on the right, S and the rail on both sides. The
+row above is the same drawing turned by 180 degrees, and its devices are netlisted with A and B
+exchanged (BAAB). The turn maps every shape of A onto its partner of B, so the two drains and the
+two gates have the same wire length, via count and neighbours, and A and B share one centroid in
+x and y. A Metal1 column beside the rows joins each net from the lowest row to the highest. More
+rows repeat the pair of rows upwards. With ``cascode=True`` the drawn row carries a row of
+cascode devices on top, gates on GC, and the drains DA and DB move onto the cascodes.
+
+``units`` must be a multiple of twice ``rows`` (4, 8, 12 ... for two rows), so that every row is
+symmetric and holds as many A as B units, and ``rows`` must be even. An odd count, zero, more
+than 32 units and an odd row count are refused, with the same size checks as the mirror.
+tests/test_cc_pair.py XORs the drawing with its own 180 degree turn and expects nothing left on
+Active, poly, Cont, Metal1, Via1 and Metal2.
+
+The first version wired both rows in one ``draw_rows`` call, ABBA over BAAB. Its lanes had equal
+lengths, but DA ran beside the tail's lane and DB beside the rail's, and the extracted drains
+differed by 6.4 % in capacitance (DA to S 5.19 fF, DB to S 0.24 fF). The turned row brought both
+balance figures to zero.
+
+The test cell cc_pair is the slicer's lv PMOS pair, four 2 um x 2 um devices a side over two
+rows, in an ntap ring on VDD. Its bench holds both drains at 0.3 V, feeds 10 nA into S from VDD,
+keeps the gates at a common mode of 75 mV (VDDL/2), and prints offset_mv, the differential gate
+voltage GA - GB at which the drain currents are equal, from a DC sweep. It also prints the
+capacitance of each drain and each gate against its partner at 1 MHz (drain_balance_pct,
+gate_balance_pct), with both drains or both gates driven. The sizes follow from Pelgrom: the
+kit's lv PMOS threshold mismatch of 2.2 mV um gives sqrt(2) x 2.2 / sqrt(16 um2) = 0.78 mV of
+offset sigma for 16 um2 a side, half the limit, which leaves room for the spread of a 30-sample
+sigma. The current-factor term (0.33 % um) adds under 0.05 mV at 10 nA.
+
 Guard ring
 ----------
 
@@ -203,6 +262,9 @@ Test cells
      - one 1 um x 1 um device of each family, each in its own ring. The two ptap rings are
        strapped in Metal1, and the hv PMOS has its own n-well port VDDH
      - 244 um2
+   * - cc_pair
+     - sg13_lv_pmos pair, four 2 um x 2 um devices a side, ABBA over BAAB, in an ntap ring on VDD
+     - 394 um2
    * - mirror_n_fingers
      - sg13_lv_nmos, 1:4, 0.15 um x 0.13 um with four fingers, interdigitated
      - 133 um2
@@ -222,9 +284,18 @@ Test cells
    * - mirror_hvp_small
      - sg13_hv_pmos, 1:2, 0.3 um x 0.4 um with three fingers
      - 167 um2
+   * - cc_pair_n_cascode
+     - sg13_lv_nmos pair, four 1 um x 0.5 um devices a side with cascodes of 0.5 um x 0.5 um
+     - 371 um2
+   * - cc_pair_hvp
+     - sg13_hv_pmos pair, eight 0.6 um x 1 um devices of two fingers a side in two rows
+     - 584 um2
+   * - cc_pair_hvn_rows
+     - sg13_hv_nmos pair, eight 1 um x 1 um devices a side in four rows
+     - 411 um2
 
-The cells after ring have no bench. They keep the smallest sizes and the options that the four
-mirrors leave out clean in DRC, LVS and the rings check. The areas are signoff's figures of the
+The cells after cc_pair have no bench. They keep the smallest sizes and the options that the
+four mirrors and cc_pair leave out clean in DRC, LVS and the rings check. The areas are signoff's figures of the
 run in Results below.
 
 The first layout had mirror_n interdigitated in one row (ABABAB, the centroids one unit pitch
