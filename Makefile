@@ -24,7 +24,7 @@ signoff:
 
 # Study outside CI: the mirror benches at the crossing corners, on the extracted netlists of the last run
 crossings:
-	signoff sim signoff/crossings.toml mirror_n mirror_p mirror_hvn mirror_hvp -j 2 --samples 0 --out $(BUILD)/crossings \
+	signoff sim signoff/crossings.toml mirror_n mirror_p mirror_hvn mirror_hvp cc_pair -j 2 --samples 0 --out $(BUILD)/crossings \
 	  --corner ss_cold_low,ff_hot_low,sf_cold_low,sf_hot_high,fs_cold_low,fs_hot_high,ff_cold_high,ss_hot_low
 
 # Study outside CI: mirror sizes on schematic netlists, tables written to study/results/
