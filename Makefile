@@ -1,9 +1,9 @@
 PYTHON ?= python3
 BUILD ?= build
 CELLS = mirror_n mirror_p mirror_hvn mirror_hvp ring mirror_n_fingers mirror_p_cascode mirror_n_series mirror_p_narrow \
-	mirror_hvn_small mirror_hvp_small
+	mirror_hvn_small mirror_hvp_small isolated_nmos
 
-.PHONY: all layouts unit rings signoff crossings study pending test clean
+.PHONY: all layouts unit rings tubs signoff crossings study pending test clean
 
 all: layouts
 
@@ -15,6 +15,10 @@ rings:
 	@status=0; for cell in $(CELLS); do \
 	  $(PYTHON) -m alrik.rings $(BUILD)/gds/$$cell.gds signoff/rings/$$cell.toml --top $$cell || status=1; \
 	done; exit $$status
+
+# Signoff's Magic extraction takes any p-well over nBuLay as isolated, ring or no ring
+tubs:
+	$(PYTHON) -m alrik.tubs $(BUILD)/gds/isolated_nmos.gds BN BHN --substrate VSS --top isolated_nmos
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -39,6 +43,7 @@ test: layouts
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory rings || status=1; \
+	$(MAKE) --no-print-directory tubs || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

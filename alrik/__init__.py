@@ -2,6 +2,7 @@
 
 from .core import ParameterError, Result, assemble, new_layout
 from .guard_ring import guard_ring
+from .isolated_nmos import isolated_nmos
 from .mirror import mirror, transistor
 
-__all__ = ["ParameterError", "Result", "assemble", "guard_ring", "mirror", "new_layout", "transistor"]
+__all__ = ["ParameterError", "Result", "assemble", "guard_ring", "isolated_nmos", "mirror", "new_layout", "transistor"]

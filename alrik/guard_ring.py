@@ -43,13 +43,9 @@ def guard_ring(around, tap="ptap", net="VSS", clearance=1.0, width=0.4, name=Non
     inner = around.cell.bbox().to_dtype(layout.dbu)
     x0, y0 = snap(inner.left - clearance - width), snap(inner.bottom - clearance - width)
     x1, y1 = snap(inner.right + clearance + width), snap(inner.top + clearance + width)
-    bands = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
-             (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)]
 
     # Ring, implant or well
-    for band in bands:
-        rect(cell, "Activ", *band)
-        rect(cell, "Metal1", *band)
+    bands = tap_ring(cell, x0, y0, x1, y1, width)
     if tap == "ptap":
         margin = IMPLANT_MARGIN
         for left, bottom, right, top in bands:
@@ -57,16 +53,6 @@ def guard_ring(around, tap="ptap", net="VSS", clearance=1.0, width=0.4, name=Non
     else:
         margin = kit.rule("nwell_activ_enclosure")
         rect(cell, "NWell", x0 - margin, y0 - margin, x1 + margin, y1 + margin)
-
-    # Contact rows, kept out of the corners so that no two rows meet there
-    keep_out = width + kit.rule("cont_space")
-    half = kit.rule("cont_size") / 2
-    for left, bottom, right, top in bands[:2]:
-        middle = (bottom + top) / 2
-        contacts(cell, x0 + keep_out, middle - half, x1 - keep_out, middle + half)
-    for left, bottom, right, top in bands[2:]:
-        middle = (left + right) / 2
-        contacts(cell, middle - half, y0 + keep_out, middle + half, y1 - keep_out)
 
     ports = list(around.ports)
     order = tuple(around.port_order)
@@ -80,3 +66,24 @@ def guard_ring(around, tap="ptap", net="VSS", clearance=1.0, width=0.4, name=Non
         ports.append(Port(net, "Metal1", db.Box(kit.um(x0), kit.um(y0), kit.um(x1), kit.um(y0 + width))))
         order += (net,)
     return Result(layout, cell, ports, list(around.devices), order)
+
+
+def tap_ring(cell, x0, y0, x1, y1, width):
+    """Activ and Metal1 bands of a closed ring, outer corners in um, with contact rows. Returns the bands.
+
+    The contact rows stop short of the corners, so that no two rows meet there.
+    """
+    bands = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+             (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)]
+    for band in bands:
+        rect(cell, "Activ", *band)
+        rect(cell, "Metal1", *band)
+    keep_out = width + kit.rule("cont_space")
+    half = kit.rule("cont_size") / 2
+    for left, bottom, right, top in bands[:2]:
+        middle = (bottom + top) / 2
+        contacts(cell, x0 + keep_out, middle - half, x1 - keep_out, middle + half)
+    for left, bottom, right, top in bands[2:]:
+        middle = (left + right) / 2
+        contacts(cell, middle - half, y0 + keep_out, middle + half, y1 - keep_out)
+    return bands

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import assemble, guard_ring, mirror, new_layout, transistor
+from . import assemble, guard_ring, isolated_nmos, mirror, new_layout, transistor
 from .core import rect
 
 # Sizes in um; the benches and doc/primitives.rst give the reasons
@@ -76,7 +76,29 @@ def ring():
     return result
 
 
-CELLS = {"mirror_n": mirror_n, "mirror_p": mirror_p, "mirror_hvn": mirror_hvn, "mirror_hvp": mirror_hvp, "ring": ring}
+# One lv and one hv NMOS, each in a tub of its own. Both bodies and both n-well rings are nets of
+# their own, and the two substrate rings are strapped in Metal1 because both tap the substrate.
+ISOLATED = [("sg13_lv_nmos", dict(w=1.0, l=0.5), "N"), ("sg13_hv_nmos", dict(w=1.0, l=1.0), "HN")]
+
+
+def isolated():
+    layout = new_layout()
+    parts, x, bands = [], 0.0, []
+    for device, sizes, suffix in ISOLATED:
+        tub = isolated_nmos(device, **sizes, width=RING_WIDTH, name=f"isolated_{suffix.lower()}", layout=layout)
+        band = tub.port("VSS").box.to_dtype(layout.dbu)
+        nets = {"D": f"D{suffix}", "G": f"G{suffix}", "S": f"S{suffix}", "VB": f"B{suffix}", "VNW": f"W{suffix}"}
+        parts.append((tub, x - band.left, -band.bottom, nets))
+        bands.append((x, x + band.width()))
+        x += band.width() + RING_GAP
+    result = assemble("isolated_nmos", parts, layout)
+    for (_, right), (left, _) in zip(bands, bands[1:]):
+        rect(result.cell, "Metal1", right - RING_WIDTH, 0.0, left + RING_WIDTH, RING_WIDTH)
+    return result
+
+
+CELLS = {"mirror_n": mirror_n, "mirror_p": mirror_p, "mirror_hvn": mirror_hvn, "mirror_hvp": mirror_hvp, "ring": ring,
+         "isolated_nmos": isolated}
 CELLS.update({name: (lambda name=name: variant(name)) for name in VARIANTS})
 
 

@@ -222,6 +222,10 @@ Test cells
    * - mirror_hvp_small
      - sg13_hv_pmos, 1:2, 0.3 um x 0.4 um with three fingers
      - 167 um2
+   * - isolated_nmos
+     - an sg13_lv_nmos of 1 um x 0.5 um and an sg13_hv_nmos of 1 um x 1 um, each in a tub of its
+       own isolated by nBuLay (see Isolated NMOS)
+     - 208 um2
 
 The cells after ring have no bench. They keep the smallest sizes and the options that the four
 mirrors leave out clean in DRC, LVS and the rings check. The areas are signoff's figures of the
@@ -466,3 +470,106 @@ both read 25.07 %, so a factor of 2 or a swapped sense shows at once. The hv ben
 input current through a sense source. They are run on hv mirrors of one input and two output
 devices (tests/cases/mirror_hv_double.spice), where they read +100.1 % (NMOS) and +99.9 % (PMOS)
 against the same figure, within 0.002 points, from the output devices alone.
+
+Isolated NMOS
+-------------
+
+``isolated_nmos(device, w, l, fingers, body, ring, substrate, clearance, width)`` draws one
+sg13_lv_nmos or sg13_hv_nmos whose body is a p-well of its own. The well is cut off from the
+substrate by nBuLay below and by a closed n-well ring at the sides, which is the structure of the
+kit's isolbox PCell. From the inside out the cell holds the device, a p+ ring on the body net, the
+n-well ring with an n+ tap on the ring net, and a p+ ring on the substrate net. The ring net must
+sit at or above both the body and the substrate, so that neither junction of the tub is forward
+biased.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - D, G, S
+     - Metal2
+     - drain, gate and source of the device
+   * - body (default VB)
+     - Metal1
+     - p+ ring in the tub, the device's bulk
+   * - ring (default VNW)
+     - Metal1
+     - n-well ring and the nBuLay under the tub
+   * - substrate (default VSS)
+     - Metal1
+     - p+ ring outside the tub
+
+For example::
+
+    from alrik import isolated_nmos
+
+    switch = isolated_nmos("sg13_hv_nmos", w=1.0, l=1.0, body="VB", ring="VDD", substrate="VSS")
+    switch.write_gds("build/gds/switch.gds")
+
+The n-well ring is 1.05 um wide and nBuLay stops 0.4 um inside its outer edge, both as the kit's
+PCell draws them, so the ring and nBuLay overlap by 0.65 um (nmosi.d asks for 0.62 um). The body
+ring keeps 0.59 um from the n-well, because nBuLay must enclose every active area of the tub by
+1.24 um (nmosi.b), which is more than the 0.39 um of nmosi.c. The substrate ring sits 0.24 um
+outside the n-well (NW.f). The device sits ``clearance`` inside the body ring as in ``guard_ring``,
+and both p+ rings are ``width`` wide.
+
+Only an NMOS can be isolated this way, so a PMOS is refused with its own message, and so is an
+unknown device. The sizes are checked as for every transistor. The body, ring and substrate nets
+must be plain names, apart from each other and from D, G and S, and the comparison ignores case
+because SPICE and netgen do. For example ``isolated_nmos("sg13_lv_nmos", 1.0, 1.0, body="vss")``
+stops with ``substrate = 'VSS': must differ from body (vss), because each net of the tub is its own``.
+
+The subcircuit writes the device's bulk as the body net. Signoff's Magic extraction agrees,
+because the kit's Magic deck leaves everything over nBuLay out of the substrate, so the body is
+compared as a net of its own. The netlist holds no isolbox device for the tub's junctions, and the
+layout carries no Recog.diode marker or isolbox text. Magic has no isolbox device, and signoff's
+schematic reader refuses the kit's isolbox model, while the kit's KLayout deck, which signoff uses
+for a cell that holds one, does not tie the isolbox to a contacted n-well ring (IHP-Open-PDK
+issues 788 and 875, pull request 1059). The kit's model of the tub matters at our currents,
+though. tests/cases/tub_leakage.sp gives 5.4 pA from the ring into the body of the lv test tub at
+tt (0.9 V, 25 C), 4.8 pA at ss (0.8 V, -25 C) and 7.2 pA at ff (1.2 V, 85 C), with as much again
+into the substrate, nearly in proportion to the ring voltage and hardly with temperature. These
+are ngspice runs of that deck with each corner's diode library, temperature and VDD, and
+tests/test_isolated_nmos.py repeats the ff figure and the proportion. The extracted netlist has
+none of it, so a tub whose body is a signal node needs that current added by hand.
+
+Magic takes any p-well over nBuLay as isolated, whether or not the n-well ring around it is
+closed, and the kit's DRC deck checks the ring's width but not that it is closed. A tub with a
+1.5 um gap in its ring passes both, although its body is then the substrate. Our tubs check reads
+the GDS with KLayout and takes a p-well as isolated only where a closed NWell ring holds it and
+nBuLay covers the ring's whole hole, as the kit's KLayout LVS does::
+
+    python3 -m alrik.tubs build/gds/isolated_nmos.gds BN BHN --substrate VSS --top isolated_nmos
+
+It passes when every named body is a net of its own, apart from the substrate and from the other
+bodies, and every NMOS gate of the top cell sits in a tub tied to one of them. ``make tubs`` runs
+it on the test cell. The fault ``well_ring_cut`` in signoff/primitives.toml cuts the gap into a
+copy and must fail it, and the fault ``buried_layer_deleted`` removes nBuLay, which joins both
+bodies to VSS and must fail LVS. The rings check sees the p+ body ring of each tub as a ptap ring
+tied to the body (signoff/rings/isolated_nmos.toml), but it has no notion of the n-well ring or of
+nBuLay.
+
+The test cell isolated_nmos holds two tubs side by side, an sg13_lv_nmos of 1 um x 0.5 um and an
+sg13_hv_nmos of 1 um x 1 um, each with its own body and ring ports. Two tubs rather than one
+with both devices show that the two bodies are apart from each other as well as from the
+substrate, as the oscillator's VCAP switches and ramp sink will need. The substrate rings are
+strapped in Metal1, because both tap the substrate. The cell has no bench and no row in the
+specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - DN, GN, SN, BN, WN
+     - lv device, its body and its n-well ring
+   * - DHN, GHN, SHN, BHN, WHN
+     - hv device, its body and its n-well ring
+   * - VSS
+     - substrate rings
+
+``signoff run signoff/primitives.toml --only drc,lvs,pex`` finds no DRC violation in it, including
+the nmosi and NBL rules of the kit's decks, matches its 2 devices and 11 ports in LVS with BN and
+BHN apart from VSS, and extracts 9.134 fF of wiring on 207.56 um2.
