@@ -3,6 +3,8 @@
 from .cc_pair import cc_pair
 from .core import ParameterError, Result, assemble, new_layout
 from .guard_ring import guard_ring
+from .isolated_nmos import isolated_nmos
 from .mirror import mirror, transistor
 
-__all__ = ["ParameterError", "Result", "assemble", "cc_pair", "guard_ring", "mirror", "new_layout", "transistor"]
+__all__ = ["ParameterError", "Result", "assemble", "cc_pair", "guard_ring", "isolated_nmos", "mirror", "new_layout",
+           "transistor"]
