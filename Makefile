@@ -1,7 +1,9 @@
 PYTHON ?= python3
 BUILD ?= build
 CELLS = mirror_n mirror_p mirror_hvn mirror_hvp ring mirror_n_fingers mirror_p_cascode mirror_n_series mirror_p_narrow \
-	mirror_hvn_small mirror_hvp_small
+	mirror_hvn_small mirror_hvp_small cap_array cap_array_small
+# The capacitor arrays hold no MOS device, so they have no groups file
+RING_CELLS = $(filter-out cap_array cap_array_small,$(CELLS))
 
 .PHONY: all layouts unit rings signoff crossings study pending test clean
 
@@ -12,7 +14,7 @@ layouts:
 
 # Reads the built GDS only, so that a fault planted in it is not drawn over
 rings:
-	@status=0; for cell in $(CELLS); do \
+	@status=0; for cell in $(RING_CELLS); do \
 	  $(PYTHON) -m alrik.rings $(BUILD)/gds/$$cell.gds signoff/rings/$$cell.toml --top $$cell || status=1; \
 	done; exit $$status
 

@@ -21,26 +21,40 @@ def check_plate(name, value):
     return value
 
 
+def check_unit(w, l):
+    """Sides, area and capacitance of one cap_cmim (MIM.a, MIM.f and the PCell's largest value)."""
+    check_plate("w", w)
+    check_plate("l", l)
+    least, largest, per_area = mim_limits()
+    least_area = kit.rule("mim_least_area")
+    if w * l < least_area - 1e-9:
+        raise ParameterError("l", l, f"w x l = {w * l:g} um2 is under the kit's least MIM area of {least_area:g} um2")
+    if w * l * per_area > largest:
+        raise ParameterError("w", w, f"w x l = {w * l:g} um2 is over the kit's largest cap_cmim of {largest * 1e12:g} pF")
+
+
+def cmim(layout, w, l):
+    """The kit's cmim PCell of w x l um and the boxes of its MIM, Metal5 and TopMetal1 in um."""
+    params = {"w": f"{w:g}u", "l": f"{l:g}u"}
+    pcell = layout.create_cell("cmim", kit.pcell_library().name(), params)
+    boxes = {name: db.Region(pcell.begin_shapes_rec(kit.layer(layout, name))).bbox().to_dtype(layout.dbu)
+             for name in ("MIM", "Metal5", "TopMetal1")}
+    return pcell, boxes
+
+
 def mim(w, l, name=None, layout=None):
     """A w x l um cap_cmim. Ports TOP (the TopMetal1 plate) and BOTTOM (the Metal5 plate), both on Metal2.
 
     The bottom plate carries the plate's parasitic capacitance to the substrate, so it is the side
     to tie to a low-impedance node. BOTTOM is brought down on the left and TOP on the right.
     """
-    check_plate("w", w)
-    check_plate("l", l)
-    least, largest, per_area = mim_limits()
-    if w * l * per_area > largest:
-        raise ParameterError("w", w, f"w x l = {w * l:g} um2 is over the kit's largest cap_cmim of {largest * 1e12:g} pF")
+    check_unit(w, l)
 
     layout = layout or new_layout()
     cell = layout.create_cell(unique_name(layout, name or "mim"))
-    params = {"w": f"{w:g}u", "l": f"{l:g}u"}
-    pcell = layout.create_cell("cmim", kit.pcell_library().name(), params)
+    pcell, boxes = cmim(layout, w, l)
     cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
-
-    plate = db.Region(pcell.begin_shapes_rec(kit.layer(layout, "Metal5"))).bbox().to_dtype(layout.dbu)
-    top = db.Region(pcell.begin_shapes_rec(kit.layer(layout, "TopMetal1"))).bbox().to_dtype(layout.dbu)
+    plate, top = boxes["Metal5"], boxes["TopMetal1"]
     middle = snap((plate.bottom + plate.top) / 2)
 
     # Bottom plate: a Metal5 tab on the left, stacked down
@@ -56,7 +70,7 @@ def mim(w, l, name=None, layout=None):
     if top_pads["Metal5"][0] < plate.right + kit.rule("Mn_b"):
         raise ParameterError("w", w, "the top plate's Metal5 island would touch the bottom plate")
 
-    ports = [Port("TOP", "Metal2", _box(top_pads["Metal2"])), Port("BOTTOM", "Metal2", _box(bottom_pads["Metal2"]))]
+    ports = [Port("TOP", "Metal2", box(top_pads["Metal2"])), Port("BOTTOM", "Metal2", box(bottom_pads["Metal2"]))]
     device = Device("C0", MODEL, ("TOP", "BOTTOM"), {"w": f"{w:g}u", "l": f"{l:g}u"}, (w / 2, l / 2))
     return Result(layout, cell, ports, [device], ("TOP", "BOTTOM"))
 
@@ -66,5 +80,6 @@ def capacitance(w, l):
     return w * l * mim_limits()[2]
 
 
-def _box(box):
-    return db.Box(kit.um(box[0]), kit.um(box[1]), kit.um(box[2]), kit.um(box[3]))
+def box(corners):
+    """A database box from (left, bottom, right, top) in um."""
+    return db.Box(*(kit.um(value) for value in corners))

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import assemble, guard_ring, mirror, new_layout, transistor
+from . import assemble, cap_array, guard_ring, mirror, new_layout, transistor
 from .core import rect
 
 # Sizes in um; the benches and doc/primitives.rst give the reasons
@@ -13,6 +13,10 @@ MIRROR_N = dict(device="sg13_lv_nmos", w=2.5, l=10.0, ratio=(2, 2), series=3, ro
 MIRROR_P = dict(device="sg13_lv_pmos", w=2.5, l=10.0, ratio=(2, 2), placement="common_centroid")
 MIRROR_HVN = dict(device="sg13_hv_nmos", w=9.0, l=10.0, ratio=(2, 2), series=2, rows=2, placement="common_centroid")
 MIRROR_HVP = dict(device="sg13_hv_pmos", w=10.0, l=7.0, ratio=(2, 2), rows=2, placement="common_centroid")
+# The unit of xo_iref's CSC, 270 fF of area and perimeter term
+CAP_ARRAY = dict(counts=(1, 8), w=13.36, l=13.36, names=("C1", "C8"))
+# Least unit that holds its TopVia2, in three rings
+CAP_ARRAY_SMALL = dict(counts=(1, 8, 16), w=2.4, l=2.4)
 
 
 def mirror_n():
@@ -29,6 +33,14 @@ def mirror_hvn():
 
 def mirror_hvp():
     return guard_ring(mirror(name="mirror_hvp_core", **MIRROR_HVP), tap="ntap", net="VDD", name="mirror_hvp")
+
+
+def cap_array_cell():
+    return cap_array(name="cap_array", **CAP_ARRAY)
+
+
+def cap_array_small():
+    return cap_array(name="cap_array_small", **CAP_ARRAY_SMALL)
 
 
 # Sizes and options the four mirrors above leave out, kept clean in DRC and LVS
@@ -78,6 +90,10 @@ def ring():
 
 CELLS = {"mirror_n": mirror_n, "mirror_p": mirror_p, "mirror_hvn": mirror_hvn, "mirror_hvp": mirror_hvp, "ring": ring}
 CELLS.update({name: (lambda name=name: variant(name)) for name in VARIANTS})
+CELLS.update({"cap_array": cap_array_cell, "cap_array_small": cap_array_small})
+
+# Cells without a MOS device, and so without a groups file for the rings check
+RINGLESS = ("cap_array", "cap_array_small")
 
 
 def main(argv=None):

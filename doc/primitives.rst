@@ -466,3 +466,163 @@ both read 25.07 %, so a factor of 2 or a swapped sense shows at once. The hv ben
 input current through a sense source. They are run on hv mirrors of one input and two output
 devices (tests/cases/mirror_hv_double.spice), where they read +100.1 % (NMOS) and +99.9 % (PMOS)
 against the same figure, within 0.002 points, from the output devices alone.
+
+Capacitor array
+---------------
+
+``cap_array(counts, w, l, names, pattern)`` places groups of equal w x l um cap_cmim units in one
+array, ``counts[i]`` units for group ``names[i]`` (A, B, ... by default). Every unit is the kit's
+cmim PCell of the same size. The groups are placed common-centroid in a square-ish core, and a
+closed ring of dummy units of the same size surrounds the core. Both plates of every dummy, and
+of any core tile that no group needs, are tied to BOTTOM.
+
+Tiles are taken in pairs that mirror through the centre of the core, nearest the centre first,
+and the smallest group goes innermost, so every group's centroid is the centre of the array. A
+group with an odd count takes the centre tile, so at most one group may be odd, and the core then
+has an odd number of rows and columns. Counts of 1 and 8 give a 3 x 3 core with the single unit
+in the middle, and 1, 8 and 16 give three rings. ``pattern`` places the groups by hand instead,
+as rows of group names written top row first, with ``.`` for a dummy::
+
+    cap_array((1, 8), w=13.36, l=13.36, pattern=["B B B", "B A B", "B B B"])
+
+The wiring is the same for every unit. Each top plate (TopMetal1) carries one TopVia2 at its
+centre and a 2 um TopMetal2 pad, and the pads of a group are strapped to their neighbours in
+TopMetal2, along a spanning tree of the group. A group must therefore be in one piece, side by
+side, and a placement that splits one (counts of 2 and 2, for example) is refused. The bottom
+plates (Metal5) are joined by Metal5 that fills every channel between them. A TopMetal1 guard line
+on the bottom net runs down the middle of every channel, tied to that Metal5 by TopVia1, so each
+top plate faces the bottom net on all four sides at the same spacing and never the plate of
+another group. The channel is the guard line and as much room on either side as the TopMetal1
+space (TM1.b) to the plates needs beyond their own margin inside the Metal5. The PCell centres its
+top plate on its Vmim array, so that margin, and with it the channel, depends on the unit size. It
+is 2.92 um for the 13.36 um unit and 3.84 um for the 2.4 um one.
+
+The top plate is the port of every group because the bottom plate carries the array's
+capacitance to the substrate (74 fF in the test cell, against 0.2 fF on a top plate). BOTTOM goes to the
+low-impedance node, VSS in xo_iref. The ports are reached from above. A group's TopMetal2 may be
+joined anywhere, and an inner group is reached in TopMetal2 through the channel where the outer
+group's tree leaves out a strap. That access wire adds to its group alone, so it should be kept
+short or matched.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - TOP_<name>
+     - TopMetal2
+     - top plates of the group's units, pin on the pad of the group's first unit
+   * - BOTTOM
+     - TopMetal1
+     - bottom plates of every unit and both plates of every dummy, pin at the left end of the
+       middle guard line
+
+.. code-block:: python
+
+    from alrik import cap_array
+
+    array = cap_array((1, 8), w=13.36, l=13.36, names=("C1", "C8"), name="cap_array")
+    array.write_gds("build/gds/cap_array.gds")
+    array.write_spice("build/netlist/cap_array.spice")
+
+Each unit's subcircuit line puts the top plate first (``cap_cmim PLUS MINUS``), as the kit's
+model and signoff's LVS do. The checks come before anything is drawn, and each raises
+``ParameterError`` with the parameter and the limit:
+
+* ``w`` or ``l`` under 1.14 um (MIM.a), off the 5 nm grid, not a finite number, an area under
+  1.3 um2 (MIM.f) or a unit over the kit's 8 pF. ``mim()`` makes the same checks.
+* ``w`` or ``l`` under 2.4 um, where the PCell's top plate is 1.26 um across and can't hold a
+  TopVia2 with its 0.5 um enclosure.
+* ``counts`` that is not a list or tuple of whole numbers, is empty or holds a count under 1.
+* More than one odd count, or a group that the placement splits.
+* An array of more than 256 units, dummy ring included, which is about what Magic extracts in
+  three minutes. 196 units fill a 14 x 14 core and its ring exactly.
+* ``names`` of the wrong length, repeated, or not letters, digits and ``_`` starting with a letter.
+* A ``pattern`` with an unknown group name, rows of unequal length, or a number of units of a
+  group other than its count.
+
+Capacitor array test cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Content
+     - Area
+   * - cap_array
+     - groups C1 and C8 of 1 and 8 units of 13.36 um x 13.36 um (178.5 um2, 269.9 fF), 3 x 3
+       core with C1 in the middle, 16 dummies, 84.6 um x 84.6 um
+     - 7164 um2
+   * - cap_array_small
+     - groups A, B and C of 1, 8 and 16 units of 2.4 um x 2.4 um, the least unit, 24 dummies,
+       48.2 um x 48.2 um
+     - 2327 um2
+
+The unit is xo_iref's CSC. At 1.5 fF/um2 and 0.04 fF/um its 178.5 um2 give 267.7 fF of area
+term and 2.1 fF of perimeter term. cap_array_small has no bench. It keeps the least unit and
+three groups clean in DRC and LVS. Neither cell holds a MOS device, so neither has a rings groups
+file, and tests/test_testcells.py checks that they hold no gate.
+
+The bench (alrik/benches/cap_array.sp) instantiates the cell twice. One copy drives TOP_C1 with
+1 V of AC at 1 MHz and holds TOP_C8 and BOTTOM, the other drives TOP_C8 and holds TOP_C1 and
+BOTTOM, so each group's figure takes all of its wiring, its coupling to the other group
+included. The top plates sit at VDD/5, the level of VREG in xo_iref. It prints c1_ff, c8_ff and
+ratio_error_pct = 100 ((C8 / C1) / 8 - 1).
+
+These figures are from ``signoff run signoff/primitives.toml`` on the extracted netlist (report
+build/signoff/primitives/report.json, spec/values.csv), with C1 and C8 from
+``signoff sim signoff/primitives.toml cap_array``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - cap_array ratio_error_pct
+     - -0.5 to 0.5 %
+     - 0.294 %
+     - 0.268 %
+     - 0.326 %
+   * - C1
+     -
+     - 275.6 fF
+     - 302.3 fF
+     - 248.9 fF
+   * - C8
+     -
+     - 2211.2 fF
+     - 2425.0 fF
+     - 1997.5 fF
+
+The extracted netlist has 132.2 fF of wiring (signoff's wiring_fF). TOP_C1 carries 5.7 fF, which
+every unit carries alike, mostly its top plate's sidewall to the guard lines. TOP_C8 carries
+52.3 fF, which is 8 x 5.7 fF and 6.5 fF more. There is no capacitance between TOP_C1 and TOP_C8,
+because the guard lines stand between the plates and the nearest TopMetal2 of the two groups are
+15.5 um apart, beyond Magic's 8 um reach. In cap_array_small, at a 7.44 um pitch, the groups'
+TopMetal2 comes within 5.44 um and B couples 2.0 fF to C and 0.27 fF to A, so small units leave
+more of the ratio to the wiring.
+
+Checks against hand calculation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's cmim_core gives a unit C = 1.5 fF/um2 x w l + 0.04 fF/um x 2 (w + l), 269.87 fF for
+13.36 um square. The bench, run on the schematic netlist of cap_array, reads C1 = 269.87 fF,
+C8 = 8 x C1 and a ratio error of 0. tests/test_cap_array.py checks this, reading both
+coefficients from the kit's model files. It also runs the bench on two netlists of our own:
+2.7 fF of wiring on TOP_C1 alone must read -0.990 %, and 2.7 fF from TOP_C1 to TOP_C8 must count
+in both groups. A lost factor or a swapped sense shows in both.
+
+The ratio error on the extracted netlist is set by the straps, because every unit's own wiring
+is the same. A group of n units has n - 1 straps, so with S the capacitance of one strap the error
+is 7 S / (8 C1). By hand from the coefficients of the kit's Magic deck, one strap crosses the
+4.92 um between two top plates over the guard line (1.64 um at 12.97 aF/um2) and over Metal5
+(3.28 um at 6.43 aF/um2), 0.08 fF for its 2 um width, and its two edges add 2 x 4.92 um x about
+40 aF/um = 0.39 fF. The deck also gives TopMetal2 edges over the group's own top plate their
+fringe to the substrate, 2 x 10.56 um x 31.2 aF/um = 0.66 fF. That is S = 1.13 fF, or a ratio
+error of 7 x 1.13 / (8 x 275.6) = 0.36 %, against 0.294 % from signoff at tt, where Magic
+extracts S = 0.93 fF.

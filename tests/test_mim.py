@@ -16,7 +16,17 @@ def shapes(result, name):
 
 def test_least_side_from_kit():
     assert kit.rule("Mim_a") == 1.14
-    mim(1.14, 1.14)
+    mim(1.14, 1.15)
+
+
+def test_least_area_from_kit():
+    # 1.14 um square is 1.2996 um2, under MIM.f
+    assert kit.rule("Mim_f") == 1.3
+    with pytest.raises(ParameterError) as error:
+        mim(1.14, 1.14)
+    assert error.value.parameter == "l"
+    assert "1.3 um2" in str(error.value)
+    mim(1.14, 1.145)
 
 
 @pytest.mark.parametrize("parameter", ["w", "l"])

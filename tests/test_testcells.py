@@ -2,9 +2,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from alrik import testcells
+from alrik import kit, testcells
 from alrik.rings import RingCheckError, check_rings
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,10 +29,20 @@ def damaged(built, tmp_path, cell, rings_cells, *options):
     return out
 
 
-@pytest.mark.parametrize("cell", list(testcells.CELLS))
+@pytest.mark.parametrize("cell", [cell for cell in testcells.CELLS if cell not in testcells.RINGLESS])
 def test_ring_check_passes_on_test_cells(built, cell):
     records = rings(built / f"gds/{cell}.gds", cell)
     assert records and all(record.status == "PASS" for record in records)
+
+
+@pytest.mark.parametrize("cell", testcells.RINGLESS)
+def test_ringless_cells_hold_no_gate(built, cell):
+    layout = db.Layout()
+    layout.read(str(built / f"gds/{cell}.gds"))
+    top = layout.cell(cell)
+    active, poly = (db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS[name]))) for name in ("Activ", "GatPoly"))
+    assert (active & poly).is_empty()
+    assert not (ROOT / f"signoff/rings/{cell}.toml").exists()
 
 
 @pytest.mark.parametrize("cell, wrappers", [("mirror_n", ["mirror_n"]), ("mirror_p", ["mirror_p"]),
