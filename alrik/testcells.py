@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import assemble, cc_pair, guard_ring, isolated_nmos, mirror, new_layout, transistor
+from . import assemble, cap_array, cc_pair, guard_ring, isolated_nmos, mirror, new_layout, transistor
 from .core import rect
 
 # Sizes in um; the benches and doc/primitives.rst give the reasons
@@ -13,6 +13,10 @@ MIRROR_N = dict(device="sg13_lv_nmos", w=2.5, l=10.0, ratio=(2, 2), series=3, ro
 MIRROR_P = dict(device="sg13_lv_pmos", w=2.5, l=10.0, ratio=(2, 2), placement="common_centroid")
 MIRROR_HVN = dict(device="sg13_hv_nmos", w=9.0, l=10.0, ratio=(2, 2), series=2, rows=2, placement="common_centroid")
 MIRROR_HVP = dict(device="sg13_hv_pmos", w=10.0, l=7.0, ratio=(2, 2), rows=2, placement="common_centroid")
+# The unit of xo_iref's CSC, 270 fF of area and perimeter term
+CAP_ARRAY = dict(counts=(1, 8), w=13.36, l=13.36, names=("C1", "C8"))
+# Least unit that holds its TopVia2, in three rings
+CAP_ARRAY_SMALL = dict(counts=(1, 8, 16), w=2.4, l=2.4)
 
 
 # The slicer's crossing pair on XI and XO
@@ -37,6 +41,14 @@ def mirror_hvp():
 
 def cc_pair_cell():
     return guard_ring(cc_pair(name="cc_pair_core", **CC_PAIR), tap="ntap", net="VDD", name="cc_pair")
+
+
+def cap_array_cell():
+    return cap_array(name="cap_array", **CAP_ARRAY)
+
+
+def cap_array_small():
+    return cap_array(name="cap_array_small", **CAP_ARRAY_SMALL)
 
 
 # Sizes and options the four mirrors above leave out, kept clean in DRC and LVS
@@ -117,8 +129,12 @@ def isolated():
 
 
 CELLS = {"mirror_n": mirror_n, "mirror_p": mirror_p, "mirror_hvn": mirror_hvn, "mirror_hvp": mirror_hvp, "ring": ring,
-         "cc_pair": cc_pair_cell, "isolated_nmos": isolated}
+         "cc_pair": cc_pair_cell, "isolated_nmos": isolated, "cap_array": cap_array_cell}
 CELLS.update({name: (lambda name=name: variant(name)) for name in list(VARIANTS) + list(PAIR_VARIANTS)})
+CELLS["cap_array_small"] = cap_array_small
+
+# Cells without a MOS device, and so without a groups file for the rings check
+RINGLESS = ("cap_array", "cap_array_small")
 
 
 def main(argv=None):
