@@ -2,13 +2,15 @@ PYTHON ?= python3
 BUILD ?= build
 CELLS = mirror_n mirror_p mirror_hvn mirror_hvp ring mirror_n_fingers mirror_p_cascode mirror_n_series mirror_p_narrow \
 	mirror_hvn_small mirror_hvp_small
+# Cells with no MOS, so no rings groups
+WITHOUT_MOS = shielded_route shielded_route_bare shielded_route_metals
 
 .PHONY: all layouts unit rings signoff crossings study pending test clean
 
 all: layouts
 
 layouts:
-	$(PYTHON) -m alrik.testcells $(BUILD) $(CELLS)
+	$(PYTHON) -m alrik.testcells $(BUILD) $(CELLS) $(WITHOUT_MOS)
 
 # Reads the built GDS only, so that a fault planted in it is not drawn over
 rings:

@@ -4,8 +4,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import assemble, guard_ring, mirror, new_layout, transistor
-from .core import rect
+import klayout.db as db
+
+from . import assemble, guard_ring, mirror, new_layout, shielded_route, transistor
+from .core import Port, rect, via1
+from .kit import um
+from .mim import mim
+from .shielded_route import least_shield_width, least_space, least_via_pitch, least_width, plane_metals, wire
 
 # Sizes in um; the benches and doc/primitives.rst give the reasons
 MIRROR_N = dict(device="sg13_lv_nmos", w=2.5, l=10.0, ratio=(2, 2), series=3, rows=2, placement="common_centroid",
@@ -76,8 +81,99 @@ def ring():
     return result
 
 
+# About 100 um of Metal3 victim with two bends, planes on Metal2 and Metal4. The aggressor runs
+# 40 um along the last segment at the least space outside the shield, far from the cap and its lead.
+ROUTE = dict(points=[(0.0, 0.0), (30.0, 0.0), (30.0, 20.0), (80.0, 20.0)], metal="Metal3", width=0.3, shield_width=0.6,
+             via_pitch=5.0, net="VIC", shield_net="SHIELD")
+AGGRESSOR = (35.0, 75.0, 0.3)
+# 100 fF at the kit's 1.5 fF/um2
+CAP_SIDE = 8.165
+
+
+def capped_route(name, layout, settings, cap_side, lead, shielded=True):
+    """A route with a cap_cmim at its first point, the top plate on the route and the bottom plate on the shield.
+
+    The top plate's via stack sits `lead` um before the first point and the route's metal runs
+    straight to it. The bottom plate goes round below the cap to the plane below the route (above
+    it on Metal1). Without shields the route is a plain wire and the bottom plate carries the
+    shield net's port alone.
+    """
+    route = shielded_route(name=f"{name}_route", layout=layout, **settings)
+    cap = mim(cap_side, cap_side, name=f"{name}_cap", layout=layout)
+    net, shield_net, metal = route.port_order[0], route.port_order[1], settings["metal"]
+    top = cap.port("TOP").box.to_dtype(layout.dbu)
+    bottom = cap.port("BOTTOM").box.to_dtype(layout.dbu)
+    cap_x, cap_y = -lead - top.center().x, -top.center().y
+    plates = (cap, cap_x, cap_y, {"TOP": net, "BOTTOM": shield_net})
+    result = assemble(name, [(route, 0.0, 0.0, {}), plates] if shielded else [plates], layout)
+    cell, width = result.cell, route.port(net).box.to_dtype(layout.dbu).width()
+    band = route.cell.dbbox()
+
+    # Route, and its lead from the top plate
+    if not shielded:
+        wire(cell, metal, settings["points"], width)
+    rect(cell, metal, top.left + cap_x, -width / 2, 0.0, width / 2)
+    if metal == "Metal1":
+        via1(cell, -lead, 0.0)
+
+    # Bottom plate round below the cap to a plane
+    if shielded:
+        below, above = plane_metals(metal)
+        plane, strap = below or above, 0.3
+        x = bottom.center().x + cap_x
+        low = cap.cell.dbbox().bottom + cap_y - 1.5
+        rect(cell, plane, x - strap / 2, low, x + strap / 2, 0.0)
+        rect(cell, plane, x - strap / 2, low, 0.5 + strap, low + strap)
+        rect(cell, plane, 0.5, low, 0.5 + strap, band.bottom + strap)
+    return result
+
+
+def route_cell(name, shielded):
+    """The victim with its 100 fF cap and the aggressor, with or without shields.
+
+    The cap's bottom plate is on SHIELD, so everything the victim sees apart from the aggressor is
+    on the one quiet net, and the plate's own capacitance to the substrate stays off the victim.
+    """
+    layout = new_layout()
+    result = capped_route(name, layout, ROUTE, CAP_SIDE, 2.0, shielded)
+    band = layout.cell(f"{name}_route").dbbox()
+
+    # Aggressor beside the last segment's outer shield
+    start, stop, aggressor_width = AGGRESSOR
+    low = band.top + least_space("Metal3", max(aggressor_width, ROUTE["shield_width"]))
+    box = rect(result.cell, "Metal3", start, low, stop, low + aggressor_width)
+    result.ports.append(Port("AGG", "Metal3", db.Box(box.left, box.bottom, box.left + um(aggressor_width), box.top)))
+    result.port_order += ("AGG",)
+    return result
+
+
+# The least sizes on the metals that the test cell leaves out, each route with a small cap so that
+# LVS has a device on every net pair. A cap of 2.5 um keeps its TopMetal1 plate over the 1.64 um
+# TM1.a width, and the lead is longer than the test cell's to keep the cap's TopMetal1 tab 1.64 um
+# from a TopMetal1 plane.
+ROUTE_METALS = [("Metal1", "R1", "S1"), ("Metal5", "R5", "S5"), ("TopMetal1", "RT", "ST")]
+
+
+def shielded_route_metals():
+    layout = new_layout()
+    parts = []
+    for index, (metal, net, shield_net) in enumerate(ROUTE_METALS):
+        settings = dict(points=[(0.0, 0.0), (20.0, 0.0), (20.0, 10.0), (40.0, 10.0)], metal=metal,
+                        width=least_width(metal), shield_width=least_shield_width(metal),
+                        via_pitch=least_via_pitch(metal), net=net, shield_net=shield_net)
+        part = capped_route(f"shielded_route_{metal.lower()}", layout, settings, 2.5, 3.0)
+        parts.append((part, 0.0, 30.0 * index, {}))
+    return assemble("shielded_route_metals", parts, layout)
+
+
 CELLS = {"mirror_n": mirror_n, "mirror_p": mirror_p, "mirror_hvn": mirror_hvn, "mirror_hvp": mirror_hvp, "ring": ring}
 CELLS.update({name: (lambda name=name: variant(name)) for name in VARIANTS})
+CELLS.update({"shielded_route": lambda: route_cell("shielded_route", True),
+              "shielded_route_bare": lambda: route_cell("shielded_route_bare", False),
+              "shielded_route_metals": shielded_route_metals})
+
+# Cells with no MOS, which the rings check has nothing to judge in
+WITHOUT_MOS = ("shielded_route", "shielded_route_bare", "shielded_route_metals")
 
 
 def main(argv=None):

@@ -466,3 +466,179 @@ both read 25.07 %, so a factor of 2 or a swapped sense shows at once. The hv ben
 input current through a sense source. They are run on hv mirrors of one input and two output
 devices (tests/cases/mirror_hv_double.spice), where they read +100.1 % (NMOS) and +99.9 % (PMOS)
 against the same figure, within 0.002 points, from the output devices alone.
+
+Shielded route
+--------------
+
+``shielded_route(points, metal, width, space, shield_width, via_pitch, net, shield_net)`` draws a
+route of ``width`` along a list of points on one metal, with a shield wire of ``shield_width`` on
+each side at ``space`` and a plane over the whole band on the metal below and the metal above,
+where the kit has one (Metal1 gets only the Metal2 plane, TopMetal1 only the Metal5 plane). The
+shields and planes are on ``shield_net``, and cuts at ``via_pitch`` along the centre line of both
+shield wires tie them to the planes. The segments must be horizontal or vertical, and the bends
+are 90 degrees. The band ends flush with the route at both ends, so a lead on the route's metal
+can leave it there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - ``net`` (default ROUTE)
+     - route metal
+     - a width x width box at each end of the route
+   * - ``shield_net`` (default SHIELD)
+     - route metal
+     - on the left shield wire at the first point
+
+For example, a Metal3 route with two bends and the default shields::
+
+    from alrik import shielded_route
+
+    route = shielded_route([(0, 0), (30, 0), (30, 20), (80, 20)], metal="Metal3", width=0.3,
+                           net="VIC", shield_net="SHIELD")
+
+The width and space default to the least that the kit allows beside the wider of the two lines
+(Mn.b, or Mn.e beside a line over 0.39 um, and M1.e and the 10 um rules in the same way). The
+least shield width holds a cut with the 0.05 um endcap on both sides (0.42 um of TopMetal1 round a
+TopVia1), and the least pitch keeps cuts on the two legs of a bend their space apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Metal
+     - Least width
+     - Least space
+     - Least shield width
+     - Least via pitch
+   * - Metal1
+     - 0.16 um
+     - 0.18 um (0.22 um beside 0.3 um)
+     - 0.29 um
+     - 0.82 um
+   * - Metal2 to Metal4
+     - 0.2 um
+     - 0.21 um (0.24 um beside 0.39 um)
+     - 0.29 um
+     - 0.82 um
+   * - Metal5
+     - 0.2 um
+     - 0.24 um
+     - 1.26 um
+     - 1.68 um
+   * - TopMetal1
+     - 1.64 um
+     - 1.64 um
+     - 1.64 um
+     - 1.68 um
+
+The shield width defaults to 0.6 um, or the least where that is wider. Magic's extraction stops
+every sidewall and fringe field at the first shape it meets, so it gives no coupling at all past a
+shield, whatever its width. The field does leak in through the gaps between the shield wire and
+the two planes. A 2D field solve of the test cell's cross-section on the kit's stack
+(``python3 study/shield_field.py``, study/results/shield_field.md) gives 36.3 aF/um from the
+aggressor into the route without shields, 1.65 aF/um past shields of the least 0.29 um, 0.234 aF/um
+past 0.6 um and 0.023 aF/um past 1 um. The unshielded figure agrees with Magic's 36.2 aF/um, so
+we take the others as sound. The solve leaves out the cuts in the gaps, which can only lower the figure.
+
+A route of fewer than two points, a diagonal segment, a segment of no length or one that turns
+back, segments that don't meet but come closer than the band, a route too short for one cut on
+each side, a size under the table above or off the grid, an unknown metal and a net that is not a
+plain name all raise ``ParameterError``. So does a shield net equal to the route's net in any
+case, because SPICE does not tell VIC from vic.
+
+Test cells
+~~~~~~~~~~
+
+The test cell shielded_route holds a 100 um Metal3 victim VIC of 0.3 um along (0, 0), (30, 0),
+(30, 20) and (80, 20), with 0.6 um shields at 0.24 um, Metal2 and Metal4 planes and cuts every
+5 um. A cap_cmim of 8.165 um x 8.165 um (100.0 fF at 1.5 fF/um2) sits before the first point,
+with its top plate on VIC through a 2 um Metal3 lead and its bottom plate on SHIELD through a
+Metal2 strap round below the cap to the Metal2 plane. We put the bottom plate on SHIELD because
+that is the net held quiet beside the victim anyway, and the plate's own capacitance to the
+substrate then stays off the victim. An unshielded 0.3 um Metal3 aggressor AGG runs 40 um along the
+last segment, at the least space of 0.24 um outside the shield, 5 um and more from the route's end
+and far from the cap. shielded_route_bare is the same cell with the victim drawn as a plain
+wire and no shields or planes. shielded_route_metals holds three routes of the least sizes on
+Metal1, Metal5 and TopMetal1, each with a 2.5 um cap_cmim from route to shield so that LVS has a
+device on every net pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+     - Area
+     - Wiring
+   * - shielded_route
+     - VIC SHIELD AGG
+     - 2646 um2
+     - 82.8 fF
+   * - shielded_route_bare
+     - VIC SHIELD AGG
+     - 2503 um2
+     - 13.0 fF
+   * - shielded_route_metals
+     - R1 S1 R5 S5 RT ST
+     - 3935 um2
+     - 101.6 fF
+
+Area and wiring are signoff's area_um2 and wiring_fF from the run in Results below.
+
+The bench alrik/benches/shielded_route.sp holds SHIELD at VDD, leaves VIC on its cap with only
+1 Tohm to SHIELD to set its DC level, steps AGG from 0 to 1 V in 100 ps and prints coupling_mv,
+the change of VIC 19 ns after the step. The circuit is all capacitors, so the shield's level does
+not move the figure. The bench uses VDD there because signoff refuses a deck that never uses
+{vdd} when the corners' supplies differ, unless the row gives a reason, and the locked row
+route_coupling has none. alrik/benches/shielded_route_bare.sp is the same bench on
+shielded_route_bare. No row reads it, so signoff run skips it and ``signoff sim`` runs it.
+
+Results
+~~~~~~~
+
+All three cells are clean in DRC, LVS and PEX in ``signoff run signoff/primitives.toml``. The
+route_coupling row and the unshielded bench read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - shielded_route coupling_mv (signoff run signoff/primitives.toml)
+     - -1 to 1 mV
+     - 0 mV
+     - 0 mV
+     - 0 mV
+   * - shielded_route_bare coupling_mv (signoff sim signoff/primitives.toml shielded_route_bare)
+     -
+     - 13.087 mV
+     - 12.005 mV
+     - 14.384 mV
+
+Magic writes the coupling capacitances between nets into the extracted netlist. In
+shielded_route it writes 46.0 fF from VIC to SHIELD, 1.66 fF from VIC to the substrate, 8.23 fF
+from AGG to SHIELD and nothing from AGG to VIC. In shielded_route_bare it writes 1.449 fF from
+AGG to VIC, 0.69 fF from VIC to SHIELD (the cap's bottom plate) and 7.29 fF from VIC to the
+substrate. The AGG to VIC figure is Magic's sidewall rule for Metal3, 37.679 aF/um over the
+1.08 um gap less 0.045 um, or 36.4 aF/um on 40 um, which is 1.456 fF.
+
+By hand the disturbance is Cc / (Cc + Cvictim) x 1 V. At tt the cap is 100.0 fF of area and
+1.31 fF of edge (40 aF/um), 101.31 fF, so without shields Cvictim is 101.31 + 0.69 + 7.29 =
+109.29 fF and the step gives 1.449 / 110.74 = 13.09 mV, as the bench reads. The cap's area term
+is 10 % lower at ff_hot and 10 % higher at ss_cold, which gives 14.38 mV and 12.01 mV. With
+shields Cc is zero in the extraction and the bench reads 0. tests/test_shielded_route.py runs both
+benches at tt on netlists of our own in tests/cases/, with capacitances near the extracted ones
+(1.5 fF from AGG to VIC without shields, none with them), and holds them against this hand
+figure within 0.2 %.
+
+From the field solve, the 40 um aggressor couples 0.234 aF/um x 40 um = 9.4 aF past the test
+cell's shields, which on the shielded victim's 149 fF is 0.063 mV, against 13 mV without them.
+Shields of the least 0.29 um would let through 66 aF, or 0.44 mV.
+
+The fault shield_cut in signoff/primitives.toml (tests/faults/cut_shield.py) cuts 30 um of the
+shield wire beside the aggressor, with its cuts, out of a copy of the built shielded_route. The row
+then reads 7.00 to 8.03 mV over the three corners and fails, as it must.

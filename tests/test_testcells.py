@@ -2,9 +2,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from alrik import testcells
+from alrik import kit, testcells
 from alrik.rings import RingCheckError, check_rings
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,10 +29,21 @@ def damaged(built, tmp_path, cell, rings_cells, *options):
     return out
 
 
-@pytest.mark.parametrize("cell", list(testcells.CELLS))
+@pytest.mark.parametrize("cell", [cell for cell in testcells.CELLS if cell not in testcells.WITHOUT_MOS])
 def test_ring_check_passes_on_test_cells(built, cell):
     records = rings(built / f"gds/{cell}.gds", cell)
     assert records and all(record.status == "PASS" for record in records)
+
+
+@pytest.mark.parametrize("cell", testcells.WITHOUT_MOS)
+def test_cells_without_mos_have_no_gate(built, cell):
+    layout = db.Layout()
+    layout.read(str(built / f"gds/{cell}.gds"))
+    top = layout.cell(cell)
+    activ = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["Activ"])))
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["GatPoly"])))
+    assert (activ & poly).is_empty()
+    assert not (ROOT / f"signoff/rings/{cell}.toml").exists()
 
 
 @pytest.mark.parametrize("cell, wrappers", [("mirror_n", ["mirror_n"]), ("mirror_p", ["mirror_p"]),

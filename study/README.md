@@ -58,3 +58,7 @@ The op results of the chosen sizes at ff_hot agree to four decimals with and wit
 | results/lv_low_current.md | the lv mirrors as built, from 200 pA to 10 nA |
 | results/checks.md | Monte Carlo variation, the hv mismatch section check, sigma over 30 and 200 samples, and the op tolerances |
 | results/candidates.spice | the netlist of every candidate |
+
+# Shield field study
+
+`python3 study/shield_field.py` (about a minute and a half, numpy) solves the field in the cross-section of the shielded_route test cell on the stack of the kit's ITF file, and writes results/shield_field.md. It gives the coupling from the aggressor into the route per um, without shields and past shields of 0.29, 0.6 and 1 um, which Magic's extraction can't give because it stops every field at the first shape. doc/primitives.rst uses its figures for the default shield width of alrik.shielded_route.
