@@ -1,10 +1,10 @@
 PYTHON ?= python3
 BUILD ?= build
-CELLS = mirror_n mirror_p mirror_hvn mirror_hvp ring cc_pair isolated_nmos cap_array mirror_n_fingers mirror_p_cascode \
-	mirror_n_series mirror_p_narrow mirror_hvn_small mirror_hvp_small cc_pair_n_cascode cc_pair_hvp cc_pair_hvn_rows \
-	cap_array_small
-# The capacitor arrays hold no MOS device, so they have no groups file
-RING_CELLS = $(filter-out cap_array cap_array_small,$(CELLS))
+CELLS = mirror_n mirror_p mirror_hvn mirror_hvp ring cc_pair isolated_nmos cap_array shielded_route mirror_n_fingers \
+	mirror_p_cascode mirror_n_series mirror_p_narrow mirror_hvn_small mirror_hvp_small cc_pair_n_cascode cc_pair_hvp \
+	cc_pair_hvn_rows cap_array_small shielded_route_bare shielded_route_metals
+# Cells with no MOS, so no rings groups
+WITHOUT_MOS = cap_array cap_array_small shielded_route shielded_route_bare shielded_route_metals
 
 .PHONY: all layouts unit rings tubs signoff crossings study pending test clean
 
@@ -15,7 +15,7 @@ layouts:
 
 # Reads the built GDS only, so that a fault planted in it is not drawn over
 rings:
-	@status=0; for cell in $(RING_CELLS); do \
+	@status=0; for cell in $(filter-out $(WITHOUT_MOS),$(CELLS)); do \
 	  $(PYTHON) -m alrik.rings $(BUILD)/gds/$$cell.gds signoff/rings/$$cell.toml --top $$cell || status=1; \
 	done; exit $$status
 
