@@ -118,16 +118,6 @@ def patterned(pattern, names, counts):
     return [[None if token == DUMMY else index[token] for token in row] for row in reversed(rows)]
 
 
-def check_top_plate(w, l):
-    """The PCell's TopMetal1 plate must hold the unit's TopVia2 with its enclosure."""
-    _, boxes = cmim(new_layout(), w, l)
-    needed = kit.rule("topvia2_size") + 2 * kit.rule("topmetal1_topvia2_enclosure")
-    for parameter, value, side in (("w", w, boxes["TopMetal1"].width()), ("l", l, boxes["TopMetal1"].height())):
-        if side < needed - 1e-9:
-            raise ParameterError(parameter, value, f"the unit's TopMetal1 plate is {side:g} um across, under the "
-                                                   f"{needed:g} um that its TopVia2 needs (units from 2.4 um hold one)")
-
-
 def check_size(parameter, value, rows, columns):
     units = (rows + 2) * (columns + 2)
     if units > MOST_UNITS:
@@ -169,7 +159,6 @@ def cap_array(counts, w, l, names=None, pattern=None, name=None, layout=None):
     counts = check_counts(counts)
     names = check_names(names, counts)
     check_unit(w, l)
-    check_top_plate(w, l)
     core = centred(counts) if pattern is None else patterned(pattern, names, counts)
     if pattern is None:
         edges, roots = straps(core, names, "counts", counts)

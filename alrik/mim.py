@@ -1,5 +1,7 @@
 """One cap_cmim capacitor with both plates brought down to Metal2."""
 
+from functools import lru_cache
+
 import klayout.db as db
 
 from . import kit
@@ -31,6 +33,22 @@ def check_unit(w, l):
         raise ParameterError("l", l, f"w x l = {w * l:g} um2 is under the kit's least MIM area of {least_area:g} um2")
     if w * l * per_area > largest:
         raise ParameterError("w", w, f"w x l = {w * l:g} um2 is over the kit's largest cap_cmim of {largest * 1e12:g} pF")
+
+    # The PCell sizes its TopMetal1 plate by its Vmim array, which is under TM1.a for sides below 2.4 um
+    plate_w, plate_l = top_plate(w, l)
+    least_plate = kit.rule("topmetal1_width")
+    for parameter, value, plate in (("w", w, plate_w), ("l", l, plate_l)):
+        if plate < least_plate - 1e-9:
+            raise ParameterError(parameter, value, f"the kit's cmim PCell draws a TopMetal1 plate of {plate:g} um at "
+                                 f"this size, under TM1.a ({least_plate:g} um)")
+
+
+@lru_cache(maxsize=None)
+def top_plate(w, l):
+    """Width and height in um of the TopMetal1 plate that the kit's PCell draws for w x l."""
+    layout = new_layout()
+    _, boxes = cmim(layout, w, l)
+    return round(boxes["TopMetal1"].width(), 6), round(boxes["TopMetal1"].height(), 6)
 
 
 def cmim(layout, w, l):

@@ -20,7 +20,7 @@ MIRROR_HVN = dict(device="sg13_hv_nmos", w=9.0, l=10.0, ratio=(2, 2), series=2, 
 MIRROR_HVP = dict(device="sg13_hv_pmos", w=10.0, l=7.0, ratio=(2, 2), rows=2, placement="common_centroid")
 # The unit of xo_iref's CSC, 270 fF of area and perimeter term
 CAP_ARRAY = dict(counts=(1, 8), w=13.36, l=13.36, names=("C1", "C8"))
-# Least unit that holds its TopVia2, in three rings
+# Least unit the kit's PCell draws clean, in three rings
 CAP_ARRAY_SMALL = dict(counts=(1, 8, 16), w=2.4, l=2.4)
 
 

@@ -709,9 +709,10 @@ model and signoff's LVS do. The checks come before anything is drawn, and each r
 ``ParameterError`` with the parameter and the limit:
 
 * ``w`` or ``l`` under 1.14 um (MIM.a), off the 5 nm grid, not a finite number, an area under
-  1.3 um2 (MIM.f) or a unit over the kit's 8 pF. ``mim()`` makes the same checks.
-* ``w`` or ``l`` under 2.4 um, where the PCell's top plate is 1.26 um across and can't hold a
-  TopVia2 with its 0.5 um enclosure.
+  1.3 um2 (MIM.f) or a unit over the kit's 8 pF.
+* ``w`` or ``l`` under 2.4 um, where the PCell's top plate is 1.26 um across, under the 1.64 um
+  of TM1.a (and too small for a TopVia2 with its 0.5 um enclosure). ``mim()`` makes the same
+  checks.
 * ``counts`` that is not a list or tuple of whole numbers, is empty or holds a count under 1.
 * More than one odd count, or a group that the placement splits.
 * An array of more than 256 units, dummy ring included, which is about what Magic extracts in

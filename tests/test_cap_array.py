@@ -44,7 +44,7 @@ def centroid(result, net):
 @pytest.mark.parametrize("parameter", ["w", "l"])
 def test_side_under_mim_a(tmp_path, parameter):
     refused(tmp_path, parameter, ["at least 1.14 um"], (1, 8), **{**UNIT, parameter: 1.135})
-    refused(tmp_path, parameter, ["TopVia2"], (1, 8), **{**UNIT, parameter: 1.14})
+    refused(tmp_path, parameter, ["TM1.a"], (1, 8), **{**UNIT, parameter: 1.14})
 
 
 def test_area_under_mim_f(tmp_path):
@@ -52,9 +52,9 @@ def test_area_under_mim_f(tmp_path):
 
 
 @pytest.mark.parametrize("parameter", ["w", "l"])
-def test_side_under_top_via(tmp_path, parameter):
+def test_side_under_top_plate(tmp_path, parameter):
     # The PCell's top plate holds one Vmim column, 1.26 um, up to 2.395 um and two from 2.4 um
-    refused(tmp_path, parameter, ["1.26 um", "1.9 um"], (1, 8), **{**UNIT, parameter: 2.395})
+    refused(tmp_path, parameter, ["1.26 um", "TM1.a"], (1, 8), **{**UNIT, parameter: 2.395})
     build(tmp_path, (1, 8), **{**UNIT, parameter: 2.4})
 
 

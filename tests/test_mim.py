@@ -5,7 +5,7 @@ import pytest
 
 from alrik import ParameterError, kit
 from alrik.core import new_layout, via_stack
-from alrik.mim import capacitance, mim
+from alrik.mim import capacitance, mim, top_plate
 
 
 def shapes(result, name):
@@ -16,7 +16,18 @@ def shapes(result, name):
 
 def test_least_side_from_kit():
     assert kit.rule("Mim_a") == 1.14
-    mim(1.14, 1.15)
+    assert top_plate(2.4, 2.4) == (2.52, 2.52)
+    mim(2.4, 2.4)
+
+
+@pytest.mark.parametrize("parameter", ["w", "l"])
+def test_top_plate_under_tm1_a(parameter):
+    # Under 2.4 um the PCell's plate holds one Vmim column and is 1.26 um across
+    sizes = {"w": 5.0, "l": 5.0, parameter: 2.395}
+    with pytest.raises(ParameterError) as error:
+        mim(**sizes)
+    assert error.value.parameter == parameter
+    assert "TM1.a (1.64 um)" in str(error.value)
 
 
 def test_least_area_from_kit():
@@ -26,7 +37,9 @@ def test_least_area_from_kit():
         mim(1.14, 1.14)
     assert error.value.parameter == "l"
     assert "1.3 um2" in str(error.value)
-    mim(1.14, 1.145)
+    with pytest.raises(ParameterError) as error:
+        mim(1.14, 1.145)
+    assert "TM1.a" in str(error.value)
 
 
 @pytest.mark.parametrize("parameter", ["w", "l"])
