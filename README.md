@@ -17,16 +17,24 @@ cell.write_spice("build/netlist/mirror_hvn.spice")
 | Primitive | Module | Test cell |
 |---|---|---|
 | Mirror of sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos or sg13_hv_pmos, with dummies, interdigitated or common-centroid in one or two rows, series units, optional cascode | alrik/mirror.py | mirror_n, mirror_p, mirror_hvn, mirror_hvp, and six cells of other sizes and options |
+| Common-centroid pair, ABBA over BAAB with one row drawn once and turned by 180 degrees, dummies, shared tail, optional cascode | alrik/cc_pair.py | cc_pair, cc_pair_n_cascode, cc_pair_hvp, cc_pair_hvn_rows |
+| Capacitor array of cap_cmim unit groups, common-centroid, with a closed ring of dummy units and equal wiring for every unit | alrik/cap_array.py | cap_array, cap_array_small |
+| Switch of one device or a transmission gate, optionally two in series, with half-size dummies and its own clock inverter | alrik/sc_switch.py | sc_switch |
+| NMOS (lv or hv) in a p-well isolated by nBuLay and an n-well ring, with body, ring and substrate ports | alrik/isolated_nmos.py | isolated_nmos |
+| Shielded route on one metal, shield wires on both sides and planes below and above, tied by cuts at a fixed pitch | alrik/shielded_route.py | shielded_route, shielded_route_bare, shielded_route_metals |
+| One cap_cmim with both plates on Metal2 | alrik/mim.py | inside shielded_route and sc_switch |
 | Single transistor with its source on the rail | alrik/mirror.py | inside ring |
-| Guard ring, p+ around NMOS or n+ in n-well around PMOS, on the devices' bulk | alrik/guard_ring.py | ring, and around every mirror |
+| Guard ring, p+ around NMOS or n+ in n-well around PMOS, on the devices' bulk | alrik/guard_ring.py | ring, and around every transistor primitive |
 
 Every primitive checks its device, sizes, grid and counts through alrik/devices.py before it draws. The lv mirrors are for currents of 10 nA and more. Below that the lv devices leak as much as they carry at 85 C, so the oscillator's pA mirrors are hv.
 
 The rings check (alrik/rings.py) is our own. It reads a GDS with KLayout and reports, for each device group listed in signoff/rings/, whether a closed ring of the right tap type encloses the group, shares its well and is tied to the named net, and it fails any MOS gate of the cell that is in no group and not listed as standing outside one. We need it because the sign-off extraction gives R and C only.
 
-The other primitives, every xo32k cell and the hand-over views are not built yet. signoff/pending lists each of them.
+The tubs check (alrik/tubs.py, `make tubs`) is our own too. Signoff's Magic extraction takes any p-well over nBuLay as isolated, so the check reads the GDS and passes a tub only where a closed n-well ring and nBuLay hold its body apart from the substrate.
 
-doc/primitives.rst describes the primitives, the test cells, their benches and results. The mirror sizes come from a study of schematic netlists kept in study/ (`make study`, outside CI), and `make crossings` runs the mirror benches at the crossing corners on the extracted netlists of the last sign-off run. doc/design_review.rst keeps the design review of the xo32k plan, and doc/xo32k.rst the rules that the review set for the parts that are not built yet.
+Every xo32k cell and the hand-over views are not built yet. signoff/pending lists each of them, and the items of the primitives that signoff can't judge.
+
+doc/primitives.rst describes the primitives, the test cells, their benches and results. The mirror sizes come from a study of schematic netlists kept in study/ (`make study`, outside CI), and so does a field solve of the shielded route's cross-section (`python3 study/shield_field.py`, which needs numpy). `make crossings` runs the mirror and pair benches at the crossing corners on the extracted netlists of the last sign-off run. doc/design_review.rst keeps the design review of the xo32k plan, and doc/xo32k.rst the rules that the review set for the parts that are not built yet.
 
 ## Tools
 
@@ -40,7 +48,7 @@ Main job, which builds every layout and netlist from source into build/:
 python3 -m pip install -e . && make
 ```
 
-Tests, which build, run the unit tests, run the rings check, run `signoff run signoff/primitives.toml` whole and print signoff/pending:
+Tests, which build, run the unit tests, the rings check and the tubs check, run `signoff run signoff/primitives.toml` whole and print signoff/pending:
 
 ```sh
 python3 -m pip install -e ".[test]" && make test
@@ -54,7 +62,7 @@ python3 -m pip install -e ".[test]" && make test
 |---|---|
 | alrik/ | the primitive library, the test cells, the rings check and the benches (alrik/benches/) |
 | xo32k/ | crystal model and sizing code of the oscillator |
-| study/ | the mirror sizing study: decks, runner and result tables |
+| study/ | the mirror sizing study (decks, runner and result tables) and the shield field solve |
 | signoff/ | the sign-off configuration, the copied limits, the rings groups and signoff/pending |
 | tests/ | unit tests, our own inputs and generators of damaged layouts (tests/cases/), files from elsewhere (tests/fixtures/) and planted faults (tests/faults/) |
 | doc/ | design review and design notes |
