@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD ?= build
 CELLS = mirror_n mirror_p mirror_hvn mirror_hvp ring mirror_n_fingers mirror_p_cascode mirror_n_series mirror_p_narrow \
-	mirror_hvn_small mirror_hvp_small
+	mirror_hvn_small mirror_hvp_small sc_switch sc_switch_tgate sc_switch_series
 
 .PHONY: all layouts unit rings signoff crossings study pending test clean
 

@@ -3,5 +3,7 @@
 from .core import ParameterError, Result, assemble, new_layout
 from .guard_ring import guard_ring
 from .mirror import mirror, transistor
+from .sc_switch import sc_switch
 
-__all__ = ["ParameterError", "Result", "assemble", "guard_ring", "mirror", "new_layout", "transistor"]
+__all__ = ["ParameterError", "Result", "assemble", "guard_ring", "mirror", "new_layout", "sc_switch",
+           "transistor"]

@@ -522,12 +522,14 @@ def _fill_small_strips(cell, placed_rows, bottoms, points, wired):
     for point in points:
         if point.up or point.net in wired:
             continue
-        placed = placed_rows[point.row]
-        height = max(item.outline.strip_top - item.outline.strip_bottom for item in placed)
+        # The strip's own device, since a row of mixed widths has strips of several heights
+        owner = next(item for item in placed_rows[point.row]
+                     if any(abs(item.x + x - point.x) < 1e-6 for x in item.outline.strips))
+        height = owner.outline.strip_top - owner.outline.strip_bottom
         width = 2 * size["strip_half"]
         if width * height >= rule("metal1_area"):
             continue
-        bottom = bottoms[point.row] + max(item.outline.strip_bottom for item in placed)
+        bottom = bottoms[point.row] + owner.outline.strip_bottom
         extra = snap_up(rule("metal1_area") / width - height)
         rect(cell, "Metal1", point.x - size["strip_half"], bottom - extra, point.x + size["strip_half"], bottom)
 

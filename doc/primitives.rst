@@ -466,3 +466,174 @@ both read 25.07 %, so a factor of 2 or a swapped sense shows at once. The hv ben
 input current through a sense source. They are run on hv mirrors of one input and two output
 devices (tests/cases/mirror_hv_double.spice), where they read +100.1 % (NMOS) and +99.9 % (PMOS)
 against the same figure, within 0.002 points, from the output devices alone.
+
+Sampling switch
+---------------
+
+``sc_switch(device, w, l, fingers, series, dummies, transmission, pmos_w, pmos_l, inverter_w,
+inverter_l)`` draws an NMOS switch from IN to OUT that is closed while CLK is high. When it
+opens, its channel charge and the charge on its gate overlaps leave through IN and OUT, and on a
+hold node that charge is a step of the held voltage, the pedestal. A dummy of half the switch's
+size hangs on each side, with drain and source on that node and its gate on the opposite phase
+CLKB. The dummy turns on as the switch turns off, so it takes back from its node half the
+switch's channel charge, which is the share that a fast edge leaves on each side, and its two
+overlaps draw as much charge as the one overlap of the switch on that side gave.
+
+CLKB comes from an inverter inside the cell, so the dummies see a real edge that follows the
+switch's edge by one gate delay, and they never turn on while the switch still conducts. The
+inverter uses the oxide of the switch and runs from VDD. For an hv switch it is hv, because it
+only has to drive two gates at 4 kHz, and at ff and 85 C an hv inverter leaks a few pA against
+some hundred pA for an lv one of least size. Its two devices share one size, by default the
+larger of the two families' least width and length (0.3 um x 0.45 um for hv).
+
+A dummy with an even finger count of the switch has half the fingers at the same width, and
+with an odd count every finger at half the width. Half the fingers keeps the finger width, so
+the dummy and the switch have the same narrow-width threshold and as many gate edges beside the
+held node. The switch must therefore be at least twice the kit's least width (two fingers of
+0.3 um for hv), and a width under that with dummies is refused. ``series=2`` puts two devices in
+series for lower leakage, and ``transmission=True`` adds a PMOS switch on CLKB with its own
+half-size dummies on CLKD, which a second inverter makes from CLKB, so that every dummy follows
+the edge of its own switch. ``dummies=False`` draws the switch alone, with no inverter and no
+VDD port.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - IN
+     - input side of the switch
+   * - OUT
+     - output side, the held node
+   * - CLK
+     - switch closed while high
+   * - VDD
+     - inverter supply, ntap ring and PMOS bulk
+   * - VSS
+     - ptap ring and NMOS bulk
+
+The NMOS devices are placed by the row placer of the mirror in one row, inverter, IN dummy, OUT
+dummy, then the switch, inside a ptap ring on VSS. The PMOS devices sit in an ntap ring on VDD to
+the left. The clock nets leave both rings on Metal2 into the gap between them and are joined
+there on Metal3, and a transmission gate's IN and OUT run over the top on Metal3 and Metal4. Both
+dummies sit between the inverter and the switch, so that the CLKB lane never runs over the
+switch. With the OUT dummy on the far side of the switch the CLKB lane crossed it and coupled
+106 aF to OUT against 30 aF from CLK, and our runs of the bench on that extraction read +0.58 to
++0.96 mV.
+
+.. code-block:: python
+
+    from alrik import sc_switch
+
+    switch = sc_switch("sg13_hv_nmos", w=0.3, l=0.45, fingers=2)
+    switch.write_gds("build/gds/vcap_switch.gds")
+
+Besides the size checks that every primitive makes, the switch refuses a PMOS or unknown device,
+a width under twice the kit minimum with dummies (``sc_switch("sg13_hv_nmos", w=0.3, l=0.45)``
+stops with ``w = 0.3: is under twice the kit minimum of 0.3 um for sg13_hv_nmos, so the half-size
+dummies of an odd finger count can't be drawn``), a dummy finger off the 5 nm grid, a finger
+under 0.3 um that is not a whole number of 10 nm (the kit's PCell draws it without contacts), a
+series count other than 1 or 2 and flags that are not True or False.
+
+Switch test cell
+~~~~~~~~~~~~~~~~
+
+The test cell sc_switch is the switch that xo_iref will use on its VCAP node, over a 100 fF
+hold capacitor. It is hv, because a minimum lv NMOS switch leaks 250 pA off a 0.18 V node at ff
+and 85 C against a reference of 200 pA. It has two fingers of 0.3 um x 0.45 um, so each dummy is
+one such finger. The capacitor is one cap_cmim of 8.12 um x 8.12 um (98.9 fF of area and 1.3 fF
+of edge) below the switch, with its bottom plate on VSS. The cell is 374 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - IN
+     - input, held at VDD/5 by the bench
+   * - HOLD
+     - the held node, OUT of the switch and the capacitor's top plate
+   * - CLK
+     - switch closed while high
+   * - VDD
+     - inverter supply
+   * - VSS
+     - ground, rings and the capacitor's bottom plate
+
+The bench (alrik/benches/sc_switch.sp) holds IN at VDD/5 and CLK high for 1 us, then lets CLK
+fall in 1 ns. The pedestal ``pedestal_mv`` is HOLD less IN 0.5 us after the edge less the same
+10 ns before it. At 3 us IN falls to VSS, so that the open switch has VDD/5 across it as the
+VCAP switch to VSS has in the reference, and ``droop_mv`` is the fall of HOLD from 5 us to
+255 us. In our runs on the extracted netlist CLKB reaches 99 % of VDD 7 ns after the CLK edge at
+tt and 36 ns after it at ss_cold, well before the pedestal is read.
+
+Two more cells keep the other options clean in DRC, LVS and the rings check: sc_switch_tgate (a
+transmission gate of two 0.3 um fingers on each side, PMOS length 0.4 um) and sc_switch_series
+(two lv devices of 0.3 um x 0.13 um in series, dummies of 0.15 um). They have no bench.
+
+These figures are from ``signoff run signoff/primitives.toml`` on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - sc_switch pedestal_mv
+     - -0.5 to 0.5 mV
+     - -0.152 mV
+     - -0.125 mV
+     - -0.112 mV
+   * - sc_switch droop_mv, 250 us
+     -
+     - 0.034 mV
+     - under 0.001 mV
+     - 22.2 mV
+
+The droop at ff_hot is a leakage of 8.9 pA off HOLD, under a tenth of the reference's 200 pA as
+the leakage rule asks. In the extracted
+netlist CLK couples 77 aF to HOLD and CLKB 59 aF, and IN couples 0.92 fF through the two lanes
+that run one above the other below the row, so a step on IN of an open switch moves HOLD by
+0.9 % of that step (1.6 mV in the bench when IN falls).
+
+On its schematic netlist (``signoff sim signoff/primitives.toml sc_switch --schematic``) the test
+cell reads +0.35 mV at tt, +0.29 mV at ss_cold and +0.63 mV at ff_hot, which is over the limit,
+while the extracted netlist reads -0.15, -0.12 and -0.11 mV. The difference is the model's
+outer fringe, 0.12 fF per um of width divided by ng on each side, which the schematic carries
+(pre_layout=1). The two-finger switch gets half the fringe per um that the one-finger dummies
+get, so the dummies take 0.036 fF x VDD too much. In the layout the held node faces two gate
+edges of the switch (its middle strip) and two of the dummy (its two strips), so the drawn
+fringes balance. The extracted devices have no model fringe, and Magic extracts the drawn fringe
+as wiring capacitance instead.
+
+The pedestal is compared with a hand calculation in tests/test_sc_switch.py, on the schematic at
+tt. The overlap is the model's lov = 63.9 nm under toxovo = 7.43 nm (0.297 fF/um) plus the fringe
+above, and the channel charge is Cox W (L - 2 lov)(VDD - VDD/5 - VT) with VT = 0.68 V, half of it
+on each side. At tt the switch is only 40 mV above its threshold, so the overlap carries 1.93 mV
+of the 2.10 mV. The cell without its dummies (tests/cases/sc_switch_no_dummies.spice) is
+simulated with the same bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist at tt
+     - Hand
+     - Bench
+   * - without dummies
+     - -2.10 mV
+     - -1.86 mV
+   * - with dummies (schematic)
+     - +0.32 mV
+     - +0.35 mV
+
+The test holds the bench within 15 % of the hand figure without dummies and within 0.1 mV with
+them, so a lost factor of 2, a dummy on the same phase as the switch or a dummy of full size
+fails. A spot run of one 0.6 um x 0.45 um device on an ideal 100 fF capacitor (its deck is not
+kept) read -2.30 mV for CLK edges of 0.1 ns and 1 ns, -2.29 mV for 10 ns and -2.17 mV for
+100 ns, so the bench's 1 ns edge is well inside the fast regime where the channel charge splits
+in half. At ff_hot, where the switch is 0.37 V above its threshold, the channel charge
+counts for more, and our runs of the bench on the extracted netlist with the kit's typical MIM
+read -0.18 mV for a 0.2 ns edge and +0.19 mV for a 5 ns edge there, against -0.15 mV for both
+at tt.

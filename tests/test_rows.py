@@ -4,7 +4,7 @@ import pytest
 from alrik import kit, mirror, testcells
 from alrik.core import new_layout
 from alrik.rows import (Library, LayoutError, Point, Slot, _check_verticals, _draw_vias, assign_lanes, dimensions,
-                        orient, place_row, shared_strips)
+                        draw_rows, orient, place_row, shared_strips)
 
 NMOS = dict(device="sg13_lv_nmos", w=1.0, l=1.0, fingers=1)
 
@@ -194,3 +194,18 @@ def test_plain_mirror_keeps_in_from_out():
     nets = metal2_nets(mirror("sg13_lv_pmos", w=1.0, l=1.0, ratio=(2, 2)))
     least = 2 * dimensions()["lane_pitch"] - dimensions()["lane_width"]
     assert nets["IN"].separation_check(nets["OUT"], kit.um(least)).is_empty()
+
+
+def test_lone_strip_filled_in_a_row_of_mixed_widths():
+    # The series node of the two 0.3 um devices is one shared strip that no lane reaches, in a row
+    # whose other devices are 0.15 um wide
+    layout = new_layout()
+    cell = layout.create_cell("mixed")
+    narrow = dict(NMOS, w=0.15, l=0.13)
+    row = [Slot("M0", gate="G", source="VSS", drain="A", **narrow),
+           Slot("M1", gate="G", source="IN", drain="X", flipped=False, **dict(NMOS, w=0.3, l=0.13)),
+           Slot("M2", gate="G", source="X", drain="OUT", flipped=False, **dict(NMOS, w=0.3, l=0.13))]
+    draw_rows(cell, [row], "VSS", ("IN", "OUT", "G", "A", "VSS"))
+    metal1 = db.Region(cell.begin_shapes_rec(kit.layer(layout, "Metal1"))).merged()
+    least = kit.rule("metal1_area") / kit.DBU ** 2
+    assert min(polygon.area() for polygon in metal1.each()) >= least - 1
