@@ -1,8 +1,9 @@
 PYTHON ?= python3
 BUILD ?= build
-CELLS = mirror_n mirror_p mirror_hvn mirror_hvp ring cc_pair isolated_nmos cap_array shielded_route mirror_n_fingers \
-	mirror_p_cascode mirror_n_series mirror_p_narrow mirror_hvn_small mirror_hvp_small cc_pair_n_cascode cc_pair_hvp \
-	cc_pair_hvn_rows cap_array_small shielded_route_bare shielded_route_metals
+CELLS = mirror_n mirror_p mirror_hvn mirror_hvp ring cc_pair isolated_nmos cap_array sc_switch shielded_route \
+	mirror_n_fingers mirror_p_cascode mirror_n_series mirror_p_narrow mirror_hvn_small mirror_hvp_small \
+	cc_pair_n_cascode cc_pair_hvp cc_pair_hvn_rows cap_array_small sc_switch_tgate sc_switch_series \
+	shielded_route_bare shielded_route_metals
 # Cells with no MOS, so no rings groups
 WITHOUT_MOS = cap_array cap_array_small shielded_route shielded_route_bare shielded_route_metals
 
