@@ -179,6 +179,11 @@ def _check_dummy(device, parameter, value, fingers):
 def _switch_row(sizes, device, w, l, gate, dummy_gate, prefix):
     """The dummies on IN and on OUT side by side, then the series chain from IN to OUT.
 
+    Every finger is a device of its own, turned in turn so that neighbours share a strip. The
+    kit's model gives a device's gate fringe per finger, so a two-finger switch would get half the
+    fringe of its two one-finger dummies, and the schematic would read +0.63 mV at ff_hot where
+    the extracted cell reads -0.11 mV.
+
     Both dummies sit between the inverter and the switch, so that the dummy phase's lane never
     runs over the switch. Over the switch it coupled 42 aF more to OUT than the switch's own
     phase did, which alone moved the pedestal by 0.4 mV at 0.9 V on 100 fF.
@@ -188,12 +193,20 @@ def _switch_row(sizes, device, w, l, gate, dummy_gate, prefix):
         source = "IN" if step == 0 else f"M{prefix}_{step}"
         drain = "OUT" if step == sizes.series - 1 else f"M{prefix}_{step + 1}"
         label = f"M{prefix}S" + (f"_{step}" if sizes.series > 1 else "")
-        chain.append(Slot(label, device, w, l, sizes.fingers, source=source, drain=drain, gate=gate, flipped=False))
+        chain += _fingers(label, device, w, l, sizes.fingers, source, drain, gate)
     if not sizes.dummies:
         return chain
     width, fingers = dummy_size(w, sizes.fingers)
-    return ([Slot(f"M{prefix}DI", device, width, l, fingers, source="IN", drain="IN", gate=dummy_gate),
-             Slot(f"M{prefix}DO", device, width, l, fingers, source="OUT", drain="OUT", gate=dummy_gate)] + chain)
+    return (_fingers(f"M{prefix}DI", device, width, l, fingers, "IN", "IN", dummy_gate)
+            + _fingers(f"M{prefix}DO", device, width, l, fingers, "OUT", "OUT", dummy_gate) + chain)
+
+
+def _fingers(label, device, w, l, fingers, source, drain, gate):
+    """`fingers` one-finger devices in parallel, every second one turned."""
+    if fingers == 1:
+        return [Slot(label, device, w, l, 1, source=source, drain=drain, gate=gate, flipped=False)]
+    return [Slot(f"{label}F{index}", device, w, l, 1, source=source, drain=drain, gate=gate, flipped=bool(index % 2))
+            for index in range(fingers)]
 
 
 def _inverter_row(sizes, prefix, device, w, l):

@@ -1001,8 +1001,11 @@ only has to drive two gates at 4 kHz, and at ff and 85 C an hv inverter leaks a 
 some hundred pA for an lv one of least size. Its two devices share one size, by default the
 larger of the two families' least width and length (0.3 um x 0.45 um for hv).
 
-A dummy with an even finger count of the switch has half the fingers at the same width, and
-with an odd count every finger at half the width. Half the fingers keeps the finger width, so
+Every finger of the switch and of its dummies is drawn and netlisted as a device of one finger,
+the neighbours sharing a strip. The kit's model divides a device's outer gate fringe by its
+finger count, so a switch of one two-finger device would get half the fringe per um that its
+one-finger dummies get. A dummy with an even finger count of the switch has half the fingers at
+the same width, and with an odd count every finger at half the width. Half the fingers keeps the finger width, so
 the dummy and the switch have the same narrow-width threshold and as many gate edges beside the
 held node. The switch must therefore be at least twice the kit's least width (two fingers of
 0.3 um for hv), and a width under that with dummies is refused. ``series=2`` puts two devices in
@@ -1114,21 +1117,21 @@ that run one above the other below the row, so a step on IN of an open switch mo
 0.9 % of that step (1.6 mV in the bench when IN falls).
 
 On its schematic netlist (``signoff sim signoff/primitives.toml sc_switch --schematic``) the test
-cell reads +0.35 mV at tt, +0.29 mV at ss_cold and +0.63 mV at ff_hot, which is over the limit,
-while the extracted netlist reads -0.15, -0.12 and -0.11 mV. The difference is the model's
-outer fringe, 0.12 fF per um of width divided by ng on each side, which the schematic carries
-(pre_layout=1). The two-finger switch gets half the fringe per um that the one-finger dummies
-get, so the dummies take 0.036 fF x VDD too much. In the layout the held node faces two gate
-edges of the switch (its middle strip) and two of the dummy (its two strips), so the drawn
-fringes balance. The extracted devices have no model fringe, and Magic extracts the drawn fringe
-as wiring capacitance instead.
+cell reads +0.001 mV at tt, 0.000 mV at ss_cold and +0.12 mV at ff_hot, against -0.15, -0.12 and
+-0.11 mV on the extracted netlist. The schematic carries the model's outer fringe, 0.12 fF per um
+of width divided by ng on each side (pre_layout=1). The first version netlisted the switch as one
+device of two fingers, which got half the fringe per um of its one-finger dummies, and its
+schematic read +0.35, +0.29 and +0.63 mV, over the limit at ff_hot. The extracted devices have no
+model fringe, and Magic extracts the drawn fringe as wiring capacitance instead, so the layout
+read the same in both versions.
 
 The pedestal is compared with a hand calculation in tests/test_sc_switch.py, on the schematic at
 tt. The overlap is the model's lov = 63.9 nm under toxovo = 7.43 nm (0.297 fF/um) plus the fringe
 above, and the channel charge is Cox W (L - 2 lov)(VDD - VDD/5 - VT) with VT = 0.68 V, half of it
-on each side. At tt the switch is only 40 mV above its threshold, so the overlap carries 1.93 mV
-of the 2.10 mV. The cell without its dummies (tests/cases/sc_switch_no_dummies.spice) is
-simulated with the same bench.
+on each side. At tt the switch is only 40 mV above its threshold, so the overlap and the fringe
+carry 2.25 mV of the 2.43 mV. With the dummies both terms cancel in the hand figure, because each
+one-finger dummy is one finger of the switch. The cell without its dummies
+(tests/cases/sc_switch_no_dummies.spice) is simulated with the same bench.
 
 .. list-table::
    :header-rows: 1
@@ -1137,11 +1140,11 @@ simulated with the same bench.
      - Hand
      - Bench
    * - without dummies
-     - -2.10 mV
-     - -1.86 mV
+     - -2.43 mV
+     - -2.21 mV
    * - with dummies (schematic)
-     - +0.32 mV
-     - +0.35 mV
+     - 0
+     - +0.001 mV
 
 The test holds the bench within 15 % of the hand figure without dummies and within 0.1 mV with
 them, so a lost factor of 2, a dummy on the same phase as the switch or a dummy of full size

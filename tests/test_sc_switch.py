@@ -64,7 +64,8 @@ def test_minimum_fingers_even(tmp_path):
     # Two fingers of the hv minimum: each dummy is one such finger
     result = build(tmp_path, device="sg13_hv_nmos", w=0.3, l=0.45, fingers=2)
     assert ["xMNDO", "OUT", "CLKB", "OUT", "VSS", "sg13_hv_nmos", "w=0.3u", "l=0.45u", "ng=1"] in lines(result)
-    assert ["xMNS", "OUT", "CLK", "IN", "VSS", "sg13_hv_nmos", "w=0.6u", "l=0.45u", "ng=2"] in lines(result)
+    for finger in ("xMNSF0", "xMNSF1"):
+        assert [finger, "OUT", "CLK", "IN", "VSS", "sg13_hv_nmos", "w=0.3u", "l=0.45u", "ng=1"] in lines(result)
 
 
 @pytest.mark.parametrize("fingers", [1, 3])
@@ -210,7 +211,7 @@ def test_series_chain(tmp_path):
 @pytest.mark.parametrize("transmission", [True, False])
 def test_every_option_draws(fingers, series, dummies, transmission):
     result = sc_switch(**HV, fingers=fingers, series=series, dummies=dummies, transmission=transmission)
-    count = series * (1 + transmission) + 2 * dummies * (1 + transmission)
+    count = series * fingers * (1 + transmission) + 2 * dummies * (1 + transmission)
     count += (dummies or transmission) * 2 * (1 + (dummies and transmission))
     assert len(result.devices) == count
 
@@ -223,17 +224,18 @@ def hand_pedestal_mv(dummies):
     The hv NMOS model (sg13g2_moshv_parm.lib, schematic) has an overlap of lov = 63.866 nm under
     toxovo = 7.4256 nm and an outer fringe of cfrw = 1.2e-16 divided by ng on each side, which
     the model applies as 0.12 fF per um of width (its cgdol is 0.239 fF at w = 0.6 um, ng = 1,
-    and 0.194 fF at ng = 2). The threshold is 0.68 V at VSB = 0.18 V. The channel charge leaves
-    half to each side on a fast edge, and a dummy takes its whole channel charge and both
-    overlaps from the node.
+    and 0.194 fF at ng = 2). Every finger of the switch and of a dummy is a device of one finger,
+    so each carries the whole fringe. The threshold is 0.68 V at VSB = 0.18 V. The channel charge
+    leaves half to each side on a fast edge, and a dummy takes its whole channel charge and both
+    overlaps from the node, so with dummies the hand figure is zero.
     """
     vdd, held = 0.9, 0.18
     oxide = 3.9 * 8.854e-12 / 7.4256e-9
     overlap, fringe = oxide * 63.866e-9, 1.2e-16 / 1e-6
-    width, length, fingers = 0.6e-6, 0.45e-6, 2
+    width, length = 0.6e-6, 0.45e-6
     hold = kit.si("1.5m") * 8.12e-6 ** 2 + 40e-18 * 4 * 8.12
     channel = oxide * width * (length - 2 * 63.866e-9) * max(0.0, vdd - held - 0.68)
-    charge = -(overlap * width + fringe * width / fingers) * vdd - channel / 2
+    charge = -(overlap * width + fringe * width) * vdd - channel / 2
     if dummies:
         half = width / 2
         charge += 2 * (overlap * half + fringe * half) * vdd + channel / 2
@@ -249,9 +251,9 @@ def bench_at_tt(netlist, folder):
 
 
 def test_hand_pedestal():
-    # Overlap and fringe dominate: 0.214 fF onto 100.2 fF for a 0.9 V swing is 1.93 mV of the 2.10 mV
-    assert hand_pedestal_mv(False) == pytest.approx(-2.10, abs=0.01)
-    assert hand_pedestal_mv(True) == pytest.approx(0.32, abs=0.01)
+    # Overlap and fringe dominate: 0.250 fF onto 100.2 fF for a 0.9 V swing is 2.25 mV of the 2.43 mV
+    assert hand_pedestal_mv(False) == pytest.approx(-2.43, abs=0.01)
+    assert hand_pedestal_mv(True) == 0.0
 
 
 def test_pedestal_with_and_without_dummies(tmp_path):
