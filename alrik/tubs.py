@@ -6,7 +6,6 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .kit import LAYERS
 from .rings import RingCheckError as TubCheckError
 from .rings import own_texts, pick_top, read_layout, shapes
 

@@ -1,12 +1,14 @@
 import math
 import re
+from functools import partial
 from pathlib import Path
 
+import drawn
 import klayout.db as db
 import pytest
 from spice import MODELS, figure, ngspice
 
-from alrik import ParameterError, cap_array, kit, testcells
+from alrik import cap_array, kit, testcells
 from alrik.cap_array import MOST_UNITS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,20 +16,8 @@ CASES = ROOT / "tests/cases"
 UNIT = dict(w=5.0, l=5.0)
 
 
-def build(tmp_path, *args, **settings):
-    result = cap_array(*args, **settings)
-    result.write_gds(tmp_path / "cell.gds")
-    result.write_spice(tmp_path / "cell.spice")
-    return result
-
-
-def refused(tmp_path, parameter, words, *args, **settings):
-    with pytest.raises(ParameterError) as error:
-        build(tmp_path, *args, **settings)
-    assert error.value.parameter == parameter
-    for word in words:
-        assert word in str(error.value)
-    assert list(tmp_path.iterdir()) == []
+build = partial(drawn.build, cap_array)
+refused = partial(drawn.refused, cap_array)
 
 
 def shapes(result, name):

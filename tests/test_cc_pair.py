@@ -2,13 +2,15 @@ import math
 import re
 import statistics
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
+import drawn
 import klayout.db as db
 import pytest
 from spice import MODELS, figure, ngspice
 
-from alrik import ParameterError, cc_pair, kit, testcells
+from alrik import cc_pair, kit, testcells
 from alrik.cc_pair import pair_orders
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,14 +18,8 @@ CASES = ROOT / "tests/cases"
 PMOS = dict(device="sg13_lv_pmos", w=2.0, l=2.0)
 
 
-def refused(tmp_path, parameter, words, **settings):
-    with pytest.raises(ParameterError) as error:
-        result = cc_pair(**settings)
-        result.write_gds(tmp_path / "cell.gds")
-    assert error.value.parameter == parameter
-    for word in words:
-        assert word in str(error.value)
-    assert list(tmp_path.iterdir()) == []
+build = partial(drawn.build, cc_pair)
+refused = partial(drawn.refused, cc_pair)
 
 
 # Bad input

@@ -1,10 +1,12 @@
 import math
+from functools import partial
 from pathlib import Path
 
+import drawn
 import klayout.db as db
 import pytest
 
-from alrik import ParameterError, isolated_nmos, kit, testcells
+from alrik import isolated_nmos, kit, testcells
 from alrik.isolated_nmos import BURIED_INSET, WELL_WIDTH
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -12,20 +14,8 @@ LV = dict(device="sg13_lv_nmos", w=1.0, l=1.0)
 LEAST = {"sg13_lv_nmos": (0.15, 0.13), "sg13_hv_nmos": (0.3, 0.45)}
 
 
-def build(tmp_path, **settings):
-    result = isolated_nmos(**settings)
-    result.write_gds(tmp_path / "cell.gds")
-    result.write_spice(tmp_path / "cell.spice")
-    return result
-
-
-def refused(tmp_path, parameter, words, **settings):
-    with pytest.raises(ParameterError) as error:
-        build(tmp_path, **settings)
-    assert error.value.parameter == parameter
-    for word in words:
-        assert word in str(error.value)
-    assert list(tmp_path.iterdir()) == []
+build = partial(drawn.build, isolated_nmos)
+refused = partial(drawn.refused, isolated_nmos)
 
 
 def region(result, name):

@@ -1,27 +1,15 @@
 import math
+from functools import partial
 
+import drawn
 import klayout.db as db
 import pytest
 
 from alrik import ParameterError, guard_ring, kit, mirror, testcells, transistor
 from alrik.mirror import row_orders, sequence
 
-
-def build(tmp_path, **settings):
-    """Draws a mirror and writes it, as the test cells do."""
-    result = mirror(**settings)
-    result.write_gds(tmp_path / "cell.gds")
-    result.write_spice(tmp_path / "cell.spice")
-    return result
-
-
-def refused(tmp_path, parameter, words, **settings):
-    with pytest.raises(ParameterError) as error:
-        build(tmp_path, **settings)
-    assert error.value.parameter == parameter
-    for word in words:
-        assert word in str(error.value)
-    assert list(tmp_path.iterdir()) == []
+build = partial(drawn.build, mirror)
+refused = partial(drawn.refused, mirror)
 
 
 NMOS = dict(device="sg13_lv_nmos", w=1.0, l=1.0)

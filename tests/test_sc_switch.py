@@ -1,10 +1,12 @@
 import math
+from functools import partial
 from pathlib import Path
 
+import drawn
 import pytest
 from spice import MODELS, figure, ngspice
 
-from alrik import ParameterError, kit, sc_switch, testcells
+from alrik import kit, sc_switch, testcells
 from alrik.sc_switch import check, dummy_size
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -12,20 +14,8 @@ CASES = ROOT / "tests/cases"
 HV = dict(device="sg13_hv_nmos", w=0.6, l=0.45)
 
 
-def build(tmp_path, **settings):
-    result = sc_switch(**settings)
-    result.write_gds(tmp_path / "cell.gds")
-    result.write_spice(tmp_path / "cell.spice")
-    return result
-
-
-def refused(tmp_path, parameter, words, **settings):
-    with pytest.raises(ParameterError) as error:
-        build(tmp_path, **settings)
-    assert error.value.parameter == parameter
-    for word in words:
-        assert word in str(error.value)
-    assert list(tmp_path.iterdir()) == []
+build = partial(drawn.build, sc_switch)
+refused = partial(drawn.refused, sc_switch)
 
 
 def lines(result):

@@ -1,12 +1,14 @@
 import math
 import re
+from functools import partial
 from pathlib import Path
 
+import drawn
 import klayout.db as db
 import pytest
 from spice import MODELS, figure, ngspice
 
-from alrik import ParameterError, kit, shielded_route
+from alrik import kit, shielded_route
 from alrik.shielded_route import least_shield_width, least_space, least_via_pitch, least_width
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,20 +16,12 @@ CASES = ROOT / "tests/cases"
 BEND = [(0.0, 0.0), (20.0, 0.0), (20.0, 10.0)]
 
 
-def build(tmp_path, **settings):
-    result = shielded_route(**{"points": BEND, **settings})
-    result.write_gds(tmp_path / "cell.gds")
-    result.write_spice(tmp_path / "cell.spice")
-    return result
+def route(**settings):
+    return shielded_route(**{"points": BEND, **settings})
 
 
-def refused(tmp_path, parameter, words, **settings):
-    with pytest.raises(ParameterError) as error:
-        build(tmp_path, **settings)
-    assert error.value.parameter == parameter
-    for word in words:
-        assert word in str(error.value)
-    assert list(tmp_path.iterdir()) == []
+build = partial(drawn.build, route)
+refused = partial(drawn.refused, route)
 
 
 def shapes(result, name):
