@@ -3,10 +3,12 @@
 import os
 import re
 import subprocess
+from pathlib import Path
 
 from alrik.kit import ngspice_folder, write_spiceinit
 
 MODELS = ngspice_folder()
+BENCHES = Path(__file__).resolve().parents[1] / "alrik/benches"
 
 
 def figure(text, name):
@@ -24,3 +26,17 @@ def ngspice(deck, folder):
                           env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     return done.stdout
+
+
+def bench_at_tt(bench, netlist, params="", seed=None):
+    """A deck of alrik/benches as signoff runs it at tt, on the given netlist of its cell.
+
+    With a seed the MOS sections are the kit's mismatch ones, one sample for each seed.
+    """
+    body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
+    section = "mos_tt_mismatch" if seed else "mos_tt"
+    lines = [f"* {bench} at tt"] + ([f".option seed={seed}"] if seed else []) + [
+        f".lib {MODELS}/models/cornerMOSlv.lib {section}", f".lib {MODELS}/models/cornerMOShv.lib {section}",
+        f".lib {MODELS}/models/cornerCAP.lib cap_typ", ".temp 25", f".param vdd=0.9 {params}".rstrip(),
+        f".include {netlist}"]
+    return "\n".join(lines) + "\n" + body

@@ -6,7 +6,7 @@ from pathlib import Path
 import drawn
 import klayout.db as db
 import pytest
-from spice import MODELS, figure, ngspice
+from spice import MODELS, bench_at_tt, figure, ngspice
 
 from alrik import cap_array, kit, testcells
 from alrik.cap_array import MOST_UNITS
@@ -209,10 +209,7 @@ def unit_by_hand(w, l):
 
 
 def bench(netlist, folder):
-    body = (ROOT / "alrik/benches/cap_array.sp").read_text().split("\n", 1)[1]
-    header = (f"* cap_array at tt\n.lib {MODELS}/models/cornerCAP.lib cap_typ\n.temp 25\n.param vdd=0.9\n"
-              f".include {netlist}\n")
-    text = ngspice(header + body, folder)
+    text = ngspice(bench_at_tt("cap_array", netlist), folder)
     return {name: figure(text, name) for name in ("c1_ff", "c8_ff", "ratio_error_pct")}
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import drawn
 import klayout.db as db
 import pytest
-from spice import MODELS, figure, ngspice
+from spice import MODELS, bench_at_tt, figure, ngspice
 
 from alrik import cc_pair, kit, testcells
 from alrik.cc_pair import pair_orders
@@ -120,19 +120,13 @@ def test_netlist_exchanges_sides_in_the_turned_row():
 
 # The bench against a second simulation, and the mismatch against Pelgrom
 
-def bench_at_tt(netlist, folder, extra="", options=""):
-    body = (ROOT / "alrik/benches/cc_pair.sp").read_text().split("\n", 1)[1]
-    body = body.replace("print offset_mv\n", f"print offset_mv\n{extra}")
-    section = "mos_tt_mismatch" if options else "mos_tt"
-    header = (f"* cc_pair at tt\n{options}\n.lib {MODELS}/models/cornerMOSlv.lib {section}\n.temp 25\n"
-              f".param vdd=0.9\n.include {netlist}\n")
-    return ngspice(header + body, folder)
 
 
 def test_bench_against_single_devices(tmp_path):
     # Side B twice as wide as A: A needs more gate drive, so GA sits about n UT ln 2 below GB
-    printed = bench_at_tt(CASES / "cc_pair_unequal.spice", tmp_path / "bench",
-                          "meas dc source_v find v(s) when v(nd)=0\n")
+    deck = bench_at_tt("cc_pair", CASES / "cc_pair_unequal.spice")
+    deck = deck.replace("print offset_mv\n", "print offset_mv\nmeas dc source_v find v(s) when v(nd)=0\n")
+    printed = ngspice(deck, tmp_path / "bench")
     offset, source = figure(printed, "offset_mv"), figure(printed, "source_v")
     deck = (CASES / "cc_pair_unequal_single.sp").read_text().replace("{models}", str(MODELS / "models"))
     single = figure(ngspice(deck.replace("{vs}", f"{source:.6f}"), tmp_path / "single"), "single_offset_mv")
@@ -155,8 +149,8 @@ def test_offset_sigma_against_pelgrom(tmp_path):
     assert hand == pytest.approx(0.778, abs=0.001)
 
     def sample(seed):
-        printed = bench_at_tt(tmp_path / "netlist/cc_pair.spice", tmp_path / f"seed{seed}", options=f".option seed={seed}")
-        return figure(printed, "offset_mv")
+        deck = bench_at_tt("cc_pair", tmp_path / "netlist/cc_pair.spice", seed=seed)
+        return figure(ngspice(deck, tmp_path / f"seed{seed}"), "offset_mv")
 
     with ThreadPoolExecutor(max_workers=4) as pool:
         offsets = list(pool.map(sample, range(1, 21)))

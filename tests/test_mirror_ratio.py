@@ -3,7 +3,7 @@
 from pathlib import Path
 
 import pytest
-from spice import MODELS, figure, ngspice
+from spice import bench_at_tt, figure, ngspice
 
 from alrik import testcells
 
@@ -11,13 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 
 
-def bench_at_tt(bench, netlist, folder, params=""):
-    """The bench deck as signoff runs it at tt, with the schematic netlist of its cell."""
-    body = (ROOT / f"alrik/benches/{bench}.sp").read_text().split("\n", 1)[1]
-    header = (f"* {bench} at tt\n.lib {MODELS}/models/cornerMOSlv.lib mos_tt\n"
-              f".lib {MODELS}/models/cornerMOShv.lib mos_tt\n.temp 25\n.param vdd=0.9 {params}\n"
-              f".include {netlist}\n")
-    return figure(ngspice(header + body, folder), "ratio_error_pct")
+def ratio_at_tt(bench, netlist, folder, params=""):
+    return figure(ngspice(bench_at_tt(bench, netlist, params), folder), "ratio_error_pct")
 
 
 def single_device(deck, folder):
@@ -25,7 +20,7 @@ def single_device(deck, folder):
 
 
 def test_mirror_n_bench_on_plain_mirror(tmp_path):
-    bench = bench_at_tt("mirror_n", CASES / "mirror_n_plain.spice", tmp_path / "bench")
+    bench = ratio_at_tt("mirror_n", CASES / "mirror_n_plain.spice", tmp_path / "bench")
     single = single_device("mirror_n_plain_single.sp", tmp_path / "single")
     assert single == pytest.approx(25.07, abs=0.5)
     assert bench == pytest.approx(single, abs=0.2)
@@ -33,7 +28,7 @@ def test_mirror_n_bench_on_plain_mirror(tmp_path):
 
 def test_mirror_p_bench(tmp_path):
     assert testcells.main([str(tmp_path), "mirror_p"]) == 0
-    bench = bench_at_tt("mirror_p", tmp_path / "netlist/mirror_p.spice", tmp_path / "bench")
+    bench = ratio_at_tt("mirror_p", tmp_path / "netlist/mirror_p.spice", tmp_path / "bench")
     single = single_device("mirror_p_single.sp", tmp_path / "single")
     # Gate leakage of the two devices, 3 pA of the 10 nA, sets the bench 0.03 points lower
     assert bench == pytest.approx(single - 0.033, abs=0.03)
@@ -43,7 +38,7 @@ def test_mirror_p_bench(tmp_path):
 @pytest.mark.parametrize("bench", ["mirror_hvn", "mirror_hvp"])
 def test_hv_bench_on_doubled_mirror(tmp_path, bench):
     # Two output devices for one input device read 100 % high, so a lost factor or a sign shows
-    measured = bench_at_tt(bench, CASES / "mirror_hv_double.spice", tmp_path / "bench", "iin=1n")
+    measured = ratio_at_tt(bench, CASES / "mirror_hv_double.spice", tmp_path / "bench", "iin=1n")
     single = single_device(f"{bench}_double_single.sp", tmp_path / "single")
     assert single == pytest.approx(100.0, abs=1.0)
     assert measured == pytest.approx(single, abs=0.05)

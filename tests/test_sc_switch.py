@@ -4,7 +4,7 @@ from pathlib import Path
 
 import drawn
 import pytest
-from spice import MODELS, figure, ngspice
+from spice import bench_at_tt, figure, ngspice
 
 from alrik import kit, sc_switch, testcells
 from alrik.sc_switch import check, dummy_size
@@ -232,12 +232,8 @@ def hand_pedestal_mv(dummies):
     return charge / hold * 1000
 
 
-def bench_at_tt(netlist, folder):
-    body = (ROOT / "alrik/benches/sc_switch.sp").read_text().split("\n", 1)[1]
-    header = (f"* sc_switch at tt\n.lib {MODELS}/models/cornerMOSlv.lib mos_tt\n"
-              f".lib {MODELS}/models/cornerMOShv.lib mos_tt\n.lib {MODELS}/models/cornerCAP.lib cap_typ\n"
-              f".temp 25\n.param vdd=0.9\n.include {netlist}\n")
-    return figure(ngspice(header + body, folder), "pedestal_mv")
+def pedestal_at_tt(netlist, folder):
+    return figure(ngspice(bench_at_tt("sc_switch", netlist), folder), "pedestal_mv")
 
 
 def test_hand_pedestal():
@@ -248,8 +244,8 @@ def test_hand_pedestal():
 
 def test_pedestal_with_and_without_dummies(tmp_path):
     assert testcells.main([str(tmp_path), "sc_switch"]) == 0
-    with_dummies = bench_at_tt(tmp_path / "netlist/sc_switch.spice", tmp_path / "with")
-    without = bench_at_tt(CASES / "sc_switch_no_dummies.spice", tmp_path / "without")
+    with_dummies = pedestal_at_tt(tmp_path / "netlist/sc_switch.spice", tmp_path / "with")
+    without = pedestal_at_tt(CASES / "sc_switch_no_dummies.spice", tmp_path / "without")
     assert without == pytest.approx(hand_pedestal_mv(False), rel=0.15)
     assert with_dummies == pytest.approx(hand_pedestal_mv(True), abs=0.1)
     assert abs(with_dummies) < 0.25 * abs(without)

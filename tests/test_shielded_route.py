@@ -6,7 +6,7 @@ from pathlib import Path
 import drawn
 import klayout.db as db
 import pytest
-from spice import MODELS, figure, ngspice
+from spice import bench_at_tt, figure, ngspice
 
 from alrik import kit, shielded_route
 from alrik.shielded_route import least_shield_width, least_space, least_via_pitch, least_width
@@ -236,11 +236,8 @@ def test_ports():
 
 # The bench against a hand figure, on netlists of our own
 
-def bench_at_tt(bench, netlist, folder):
-    body = (ROOT / f"alrik/benches/{bench}.sp").read_text().split("\n", 1)[1]
-    header = (f"* {bench} at tt\n.lib {MODELS}/models/cornerCAP.lib cap_typ\n.temp 25\n.param vdd=0.9\n"
-              f".include {netlist}\n")
-    return figure(ngspice(header + body, folder), "coupling_mv")
+def coupling_at_tt(bench, netlist, folder):
+    return figure(ngspice(bench_at_tt(bench, netlist), folder), "coupling_mv")
 
 
 def hand_coupling_mv(netlist):
@@ -260,7 +257,7 @@ def hand_coupling_mv(netlist):
 
 def test_bench_without_shields_against_hand(tmp_path):
     netlist = CASES / "shielded_route_bare.spice"
-    measured = bench_at_tt("shielded_route_bare", netlist, tmp_path)
+    measured = coupling_at_tt("shielded_route_bare", netlist, tmp_path)
     hand = hand_coupling_mv(netlist)
     assert hand == pytest.approx(13.57, abs=0.01)
     assert measured == pytest.approx(hand, rel=0.002)
@@ -268,6 +265,6 @@ def test_bench_without_shields_against_hand(tmp_path):
 
 def test_bench_with_shields_against_hand(tmp_path):
     netlist = CASES / "shielded_route.spice"
-    measured = bench_at_tt("shielded_route", netlist, tmp_path)
+    measured = coupling_at_tt("shielded_route", netlist, tmp_path)
     assert hand_coupling_mv(netlist) == 0.0
     assert abs(measured) < 1e-3
