@@ -7,8 +7,8 @@ import re
 import klayout.db as db
 
 from . import kit
-from .core import Device, ParameterError, Port, Result, cut_positions, new_layout, rect, snap, snap_up, unique_name
-from .mim import MODEL, box, check_unit, cmim
+from .core import Device, ParameterError, Port, Result, box, cut_positions, new_layout, rect, snap, snap_up, unique_name
+from .mim import MODEL, check_unit, cmim
 
 # Magic extracts an array of 256 units in two to three minutes
 MOST_UNITS = 256

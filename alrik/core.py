@@ -99,6 +99,11 @@ def unique_name(layout, name):
     return f"{name}_{index}"
 
 
+def box(corners):
+    """A database box from (left, bottom, right, top) in um."""
+    return db.Box(*(um(value) for value in corners))
+
+
 def rect(cell, name, left, bottom, right, top):
     """A box on a named layer, corners in um."""
     box = db.Box(um(left), um(bottom), um(right), um(top))

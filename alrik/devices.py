@@ -2,6 +2,7 @@
 
 import math
 import numbers
+import re
 
 from . import kit
 from .core import ParameterError
@@ -75,3 +76,10 @@ def check_cascode(device, w, l, fingers, cascode, cascode_w, cascode_l):
     if cascode:
         check_transistor(device, cascode_w, cascode_l, fingers, prefix="cascode_")
     return cascode_w, cascode_l
+
+
+def check_net(parameter, net):
+    """A plain net name: a letter or _, then letters, digits or _."""
+    if not isinstance(net, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", net):
+        raise ParameterError(parameter, net, "must be a plain net name (a letter or _, then letters, digits or _)")
+    return net

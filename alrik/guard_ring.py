@@ -1,12 +1,10 @@
 """Closed tap ring around a drawn result: p+ around NMOS, n+ in n-well around PMOS."""
 
-import re
-
 import klayout.db as db
 
 from . import kit
 from .core import ParameterError, Port, Result, contacts, rect, snap, unique_name, via1
-from .devices import check_grid, check_number
+from .devices import check_grid, check_net, check_number
 
 TAPS = {"ptap": "n", "ntap": "p"}
 
@@ -23,8 +21,7 @@ def guard_ring(around, tap="ptap", net="VSS", clearance=1.0, width=0.4, name=Non
     """
     if tap not in TAPS:
         raise ParameterError("tap", tap, f"must be one of {', '.join(TAPS)}")
-    if not isinstance(net, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", net):
-        raise ParameterError("net", net, "must be a plain net name")
+    check_net("net", net)
     if not around.devices:
         raise ParameterError("around", around.name, "holds no device, so there is nothing to guard")
     kinds = {kit.DEVICES[device.model]["kind"] for device in around.devices}
@@ -73,8 +70,7 @@ def tap_ring(cell, x0, y0, x1, y1, width):
 
     The contact rows stop short of the corners, so that no two rows meet there.
     """
-    bands = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
-             (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)]
+    bands = ring_bands(x0, y0, x1, y1, width)
     for band in bands:
         rect(cell, "Activ", *band)
         rect(cell, "Metal1", *band)
@@ -87,3 +83,9 @@ def tap_ring(cell, x0, y0, x1, y1, width):
         middle = (left + right) / 2
         contacts(cell, middle - half, y0 + keep_out, middle + half, y1 - keep_out)
     return bands
+
+
+def ring_bands(x0, y0, x1, y1, width):
+    """Bottom, top, left and right band of a closed ring, outer corners in um."""
+    return [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+            (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)]

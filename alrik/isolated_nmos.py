@@ -1,13 +1,11 @@
 """NMOS in a p-well isolated from the substrate by nBuLay and an n-well ring."""
 
-import re
-
 import klayout.db as db
 
 from . import kit
-from .core import ParameterError, Port, Result, new_layout, rect, snap, snap_up, unique_name
-from .devices import check_device, check_grid, check_number, check_transistor
-from .guard_ring import IMPLANT_MARGIN, MIN_CLEARANCE, guard_ring, tap_ring
+from .core import ParameterError, Port, Result, box, new_layout, rect, snap, snap_up, unique_name
+from .devices import check_device, check_grid, check_net, check_number, check_transistor
+from .guard_ring import IMPLANT_MARGIN, MIN_CLEARANCE, guard_ring, ring_bands, tap_ring
 from .rows import Slot, draw_rows
 
 TERMINALS = ("D", "G", "S")
@@ -52,7 +50,7 @@ def isolated_nmos(device, w, l, fingers=1, body="VB", ring="VNW", substrate="VSS
     gap = snap_up(max(kit.rule("nmosi_c"), kit.rule("nmosi_b") - (WELL_WIDTH - BURIED_INSET)))
     well = (snap(tap.left - gap - WELL_WIDTH), snap(tap.bottom - gap - WELL_WIDTH),
             snap(tap.right + gap + WELL_WIDTH), snap(tap.top + gap + WELL_WIDTH))
-    for band in _bands(*well, WELL_WIDTH):
+    for band in ring_bands(*well, WELL_WIDTH):
         rect(cell, "NWell", *band)
     rect(cell, "nBuLay", well[0] + BURIED_INSET, well[1] + BURIED_INSET, well[2] - BURIED_INSET, well[3] - BURIED_INSET)
     margin = kit.rule("NW_e")
@@ -66,8 +64,8 @@ def isolated_nmos(device, w, l, fingers=1, body="VB", ring="VNW", substrate="VSS
         rect(cell, "pSD", left - IMPLANT_MARGIN, bottom - IMPLANT_MARGIN, right + IMPLANT_MARGIN, top + IMPLANT_MARGIN)
 
     ports = list(inner.ports)
-    ports.append(Port(ring, "Metal1", _box(ntap[0], ntap[1], ntap[2], ntap[1] + WELL_WIDTH - 2 * margin)))
-    ports.append(Port(substrate, "Metal1", _box(outer[0], outer[1], outer[2], outer[1] + width)))
+    ports.append(Port(ring, "Metal1", box((ntap[0], ntap[1], ntap[2], ntap[1] + WELL_WIDTH - 2 * margin))))
+    ports.append(Port(substrate, "Metal1", box((outer[0], outer[1], outer[2], outer[1] + width))))
     return Result(layout, cell, ports, list(inner.devices), (*TERMINALS, body, ring, substrate))
 
 
@@ -75,8 +73,7 @@ def check_nets(**nets):
     """Plain net names, apart from each other and from the device's own ports."""
     seen = {terminal: terminal for terminal in TERMINALS}
     for parameter, net in nets.items():
-        if not isinstance(net, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", net):
-            raise ParameterError(parameter, net, "must be a plain net name")
+        check_net(parameter, net)
         # SPICE and netgen fold case
         other = seen.get(net.upper())
         if other is not None:
@@ -84,11 +81,3 @@ def check_nets(**nets):
         seen[net.upper()] = f"{parameter} ({net})"
     return nets
 
-
-def _bands(x0, y0, x1, y1, width):
-    return [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
-            (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)]
-
-
-def _box(left, bottom, right, top):
-    return db.Box(kit.um(left), kit.um(bottom), kit.um(right), kit.um(top))

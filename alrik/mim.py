@@ -5,7 +5,7 @@ from functools import lru_cache
 import klayout.db as db
 
 from . import kit
-from .core import Device, ParameterError, Port, Result, new_layout, rect, snap, snap_up, unique_name, via_stack
+from .core import Device, ParameterError, Port, Result, box, new_layout, rect, snap, snap_up, unique_name, via_stack
 from .devices import check_grid, check_number
 
 MODEL = "cap_cmim"
@@ -97,7 +97,3 @@ def capacitance(w, l):
     """Nominal capacitance of a w x l um cap_cmim in F, area term only."""
     return w * l * mim_limits()[2]
 
-
-def box(corners):
-    """A database box from (left, bottom, right, top) in um."""
-    return db.Box(*(kit.um(value) for value in corners))

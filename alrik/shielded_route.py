@@ -2,15 +2,12 @@
 
 import math
 import numbers
-import re
 
 import klayout.db as db
 
 from . import kit
 from .core import ParameterError, Port, Result, cut_rules, new_layout, rect, snap, unique_name
-from .devices import check_grid, check_number
-
-NET_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+from .devices import check_grid, check_net, check_number
 
 # Default shield width. Magic's extraction sees no coupling past a shield at all, but field leaks
 # in through the gaps between the shield wire and the planes and falls about tenfold for every
@@ -129,11 +126,6 @@ def direction(start, end):
 def sign(value):
     return (value > 0) - (value < 0)
 
-
-def check_net(parameter, net):
-    if not isinstance(net, str) or not NET_NAME.fullmatch(net):
-        raise ParameterError(parameter, net, "must be a plain net name (a letter or _, then letters, digits or _)")
-    return net
 
 
 def check_even(parameter, value):
