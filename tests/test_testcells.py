@@ -1,5 +1,6 @@
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -84,3 +85,27 @@ def test_unknown_test_cell(tmp_path):
     with pytest.raises(SystemExit):
         testcells.main([str(tmp_path), "nokit_cell"])
     assert list(tmp_path.iterdir()) == []
+
+
+def make_list(name):
+    """The words of a variable of the Makefile, continuation lines joined."""
+    text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    for line in text.splitlines():
+        if line.startswith(f"{name} ="):
+            return line.split("=", 1)[1].split()
+    raise AssertionError(f"the Makefile sets no {name}")
+
+
+def test_cell_lists_agree():
+    # A cell left out of one list would be built but never signed off or ring-checked, or the reverse
+    library = tomllib.loads((ROOT / "signoff/primitives.toml").read_text())["library"]["cells"]
+    assert sorted(make_list("CELLS")) == sorted(testcells.CELLS) == sorted(library)
+    assert sorted(make_list("WITHOUT_MOS")) == sorted(testcells.WITHOUT_MOS)
+    missing = [cell for cell in testcells.CELLS if cell not in testcells.WITHOUT_MOS
+               and not (ROOT / f"signoff/rings/{cell}.toml").is_file()]
+    assert missing == []
+
+
+def test_make_list_missing_fails():
+    with pytest.raises(AssertionError):
+        make_list("NO_SUCH_LIST")
