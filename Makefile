@@ -7,9 +7,18 @@ CELLS = mirror_n mirror_p mirror_hvn mirror_hvp ring cc_pair isolated_nmos cap_a
 # Cells with no MOS, so no rings groups
 WITHOUT_MOS = cap_array cap_array_small shielded_route shielded_route_bare shielded_route_metals
 
-.PHONY: all layouts unit rings tubs signoff crossings study pending test clean
+# xo32k cells drawn in xschem, netlisted with the sizing parameters in front
+XO_SCHEMATICS =
 
-all: layouts
+.PHONY: all layouts params netlists unit rings tubs signoff crossings study pending test clean
+
+all: layouts netlists
+
+params:
+	$(PYTHON) -m xo32k.sizing --write xo32k/params.spice
+
+netlists:
+	$(if $(XO_SCHEMATICS),$(PYTHON) -m xo32k.netlist $(BUILD) $(XO_SCHEMATICS))
 
 layouts:
 	$(PYTHON) -m alrik.testcells $(BUILD) $(CELLS)

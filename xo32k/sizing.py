@@ -1,11 +1,17 @@
 """Crystal model and the hand figures that xo32k is sized from."""
 
+import argparse
 import dataclasses
 import math
+import pathlib
 
 FREQUENCY = 32768.0
 VDDL = 0.15
 DIVIDE = 8
+LADDER = 5
+MIM_AREA = 1.5e-15
+MIM_EDGE = 40e-18
+PAD = 0.5e-12
 
 
 @dataclasses.dataclass(frozen=True)
@@ -98,6 +104,109 @@ def crossing_delay(crystal, amplitude, vddl=VDDL):
     return math.asin(ratio) / crystal.omega
 
 
+@dataclasses.dataclass(frozen=True)
+class Timing:
+    """Circuit choices that the capacitors and mirror ratios follow from."""
+
+    csc: float = 270e-15
+    tap: int = 3
+    ramp_ratio: int = 8
+    pulse_ratio: int = 40
+    width: float = 1.0e-6
+    extra_delay: float = 0.15e-6
+    ramp_parasitic: float = 3e-15
+    pulse_parasitic: float = 3e-15
+
+    def __post_init__(self):
+        for name in ("csc", "width", "ramp_parasitic", "pulse_parasitic"):
+            _positive(name, getattr(self, name))
+        if not 0 <= self.extra_delay < self.width:
+            raise ValueError(f"extra_delay = {self.extra_delay!r} must be at least 0 and below the width")
+        for name in ("tap", "ramp_ratio", "pulse_ratio"):
+            value = getattr(self, name)
+            if not isinstance(value, int) or value < 1:
+                raise ValueError(f"{name} = {value!r} must be a whole number of at least 1")
+        if self.tap >= LADDER:
+            raise ValueError(f"tap = {self.tap} must be below the ladder's {LADDER}")
+
+
+def clock4k(crystal):
+    return crystal.frequency / DIVIDE
+
+
+def reference_current(timing, crystal, vdd):
+    """IREF of the switched-capacitor reference, CSC x VDD/5 x f4k."""
+    return timing.csc * _positive("vdd", vdd) / LADDER * clock4k(crystal)
+
+
+def ramp_time(timing, crystal, vddl=VDDL):
+    """Time from the slicer's crossing to the tap, so that the pulse centre lands on the peak."""
+    amplitude = injection_amplitude(crystal, vddl)
+    quarter = 1 / (4 * crystal.frequency)
+    return quarter - crossing_delay(crystal, amplitude, vddl) - timing.width / 2 - timing.extra_delay
+
+
+def ramp_capacitor(timing, crystal, vddl=VDDL):
+    """CRAMP that k_s IREF charges to the tap m VDD/5 in the ramp time, parasitic taken off."""
+    total = ramp_time(timing, crystal, vddl) * timing.ramp_ratio * timing.csc * clock4k(crystal) / timing.tap
+    return total - timing.ramp_parasitic
+
+
+def pulse_capacitor(timing, crystal):
+    total = timing.width * timing.pulse_ratio * timing.csc * clock4k(crystal) / timing.tap
+    return total - timing.pulse_parasitic
+
+
+def mim_side(capacitance):
+    """Side in um of a square cap_cmim, from the kit's coefficients per um2 and per um of edge."""
+    capacitance = _positive("capacitance", capacitance)
+    edge = 4 * MIM_EDGE
+    side = (-edge + math.sqrt(edge**2 + 4 * MIM_AREA * capacitance)) / (2 * MIM_AREA)
+    return round(side, 2)
+
+
+def mim_capacitance(side):
+    return MIM_AREA * side**2 + 4 * MIM_EDGE * side
+
+
+def parameters(crystal=Crystal(), timing=Timing(), vddl=VDDL):
+    """Every value that the schematics and benches read, in SPICE units."""
+    amplitude = injection_amplitude(crystal, vddl)
+    sides = {
+        "csc": mim_side(timing.csc),
+        "cramp": mim_side(ramp_capacitor(timing, crystal, vddl)),
+        "cpw": mim_side(pulse_capacitor(timing, crystal)),
+    }
+    values = {
+        "xo_f4k": clock4k(crystal),
+        "xo_tap": timing.tap,
+        "xo_ks": timing.ramp_ratio,
+        "xo_kp": timing.pulse_ratio,
+    }
+    for name, side in sides.items():
+        values[f"xo_{name}_side"] = f"{side:.2f}u"
+    values.update({
+        "xo_rm": crystal.rm,
+        "xo_cm": crystal.cm,
+        "xo_lm": crystal.lm,
+        "xo_c0": crystal.c0,
+        "xo_cpad": PAD,
+        "xo_cx": crystal.cl - PAD / 2,
+        "xo_amp": amplitude,
+        "xo_vdc": -valley_dc(amplitude, vddl),
+        "xo_im": amplitude * crystal.omega * crystal.parallel_c,
+    })
+    return values
+
+
+def write_parameters(path, crystal=Crystal(), timing=Timing(), vddl=VDDL):
+    lines = ["* xo32k sizing, written by python3 -m xo32k.sizing --write; edit xo32k/sizing.py instead"]
+    for name, value in parameters(crystal, timing, vddl).items():
+        text = value if isinstance(value, str) else f"{value:.6g}"
+        lines.append(f".param {name}={text}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
 def figures(crystal=Crystal(), vddl=VDDL):
     worst = crystal.at_load(crystal.cl_max)
     rows = {}
@@ -123,7 +232,13 @@ def figures(crystal=Crystal(), vddl=VDDL):
     }
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="xo32k sizing figures and parameter file")
+    parser.add_argument("--write", metavar="PATH", help="write the parameter file that the schematics include")
+    args = parser.parse_args(argv)
+    if args.write:
+        write_parameters(args.write)
+        return
     for name, value in figures().items():
         print(f"{name} = {value:.6g}")
 
