@@ -4,7 +4,11 @@ import argparse
 import dataclasses
 import math
 import pathlib
+import tomllib
 
+from xo32k.leakage import Device, sweep
+
+CRYSTAL = pathlib.Path(__file__).resolve().parent / "crystal.toml"
 FREQUENCY = 32768.0
 VDDL = 0.15
 DIVIDE = 8
@@ -30,6 +34,22 @@ class Crystal:
             _positive(name, getattr(self, name))
         if self.cl > self.cl_max:
             raise ValueError(f"cl = {self.cl:g} F is above cl_max = {self.cl_max:g} F")
+
+    @classmethod
+    def read(cls, path):
+        """The crystal of a TOML file that gives every field of the model."""
+        try:
+            data = tomllib.loads(pathlib.Path(path).read_text())
+        except FileNotFoundError:
+            raise ValueError(f"{path}: no such crystal file") from None
+        except tomllib.TOMLDecodeError as error:
+            raise ValueError(f"{path}: {error}") from None
+        fields = {field.name for field in dataclasses.fields(cls)}
+        missing = sorted(fields - set(data))
+        unknown = sorted(set(data) - fields)
+        if missing or unknown:
+            raise ValueError(f"{path}: missing {missing}, unknown {unknown}")
+        return cls(**{name: _positive(name, value) for name, value in data.items()})
 
     def at_load(self, cl):
         return dataclasses.replace(self, cl=cl)
@@ -102,6 +122,65 @@ def crossing_delay(crystal, amplitude, vddl=VDDL):
     if abs(ratio) >= 1:
         raise ValueError(f"a DC of {ratio:.2f} A leaves no zero crossing")
     return math.asin(ratio) / crystal.omega
+
+
+class SizingError(ValueError):
+    pass
+
+
+# Cap corners of the locked specification, as factors on cap_cmim
+CAP_FACTOR = {"tt": 1.0, "ss_cold": 0.9, "ff_hot": 1.1}
+VDD = {"tt": 0.9, "ss_cold": 0.8, "ff_hot": 1.2}
+
+# Devices that switch, hold or steer a pA current, with the share of IREF that they must stay ten times under
+PA_DEVICES = (
+    Device("vcap_switch", "sg13_hv_nmos", 0.6, 0.45, 1 / LADDER, "iref"),
+    Device("vreg_switch", "sg13_hv_pmos", 0.6, 1.0, 1 / LADDER, "iref"),
+    Device("mirror_n", "sg13_hv_nmos", 2.0, 10.0, 1.0, "iref"),
+    Device("mirror_p", "sg13_hv_pmos", 2.0, 10.0, 1.0, "iref"),
+    Device("ramp_reset", "sg13_hv_nmos", 0.6, 0.45, 0.6, "ramp"),
+    Device("pulse_reset", "sg13_hv_nmos", 0.6, 0.45, 0.6, "pulse"),
+)
+RULE = 10
+
+
+def share_current(timing, share, iref):
+    ratio = {"iref": 1, "ramp": timing.ramp_ratio, "pulse": timing.pulse_ratio}
+    if share not in ratio:
+        raise SizingError(f"unknown current share {share!r}")
+    return ratio[share] * iref
+
+
+def check_leakage(timing, crystal, leakages, devices=PA_DEVICES):
+    """Raises SizingError unless every device leaks under a tenth of its current at every corner."""
+    if set(leakages) != set(CAP_FACTOR):
+        raise SizingError(f"leakages must cover the corners {sorted(CAP_FACTOR)}, got {sorted(leakages)}")
+    worst = None
+    for corner, found in leakages.items():
+        csc = dataclasses.replace(timing, csc=timing.csc * CAP_FACTOR[corner])
+        iref = reference_current(csc, crystal, VDD[corner])
+        for device in devices:
+            if device.name not in found:
+                raise SizingError(f"no leakage for {device.name} at {corner}")
+            leak = _positive(f"leakage of {device.name}", found[device.name]) if found[device.name] else 0.0
+            limit = share_current(timing, device.share, iref) / RULE
+            margin = limit / leak if leak else math.inf
+            if leak > limit:
+                raise SizingError(f"{device.name} leaks {leak * 1e12:.3g} pA at {corner}, over a tenth of its "
+                                  f"{limit * RULE * 1e12:.3g} pA")
+            if worst is None or margin < worst[0]:
+                worst = (margin, device.name, corner)
+    return worst
+
+
+def pick_csc(crystal, budget, branches, step=10e-15):
+    """The largest CSC, in steps, whose IREF at tt keeps the reference's branches inside its power share."""
+    _positive("budget", budget)
+    if not isinstance(branches, int) or branches < 1:
+        raise SizingError(f"branches = {branches!r} must be a whole number of at least 1")
+    iref = budget / branches
+    csc = iref * LADDER / (VDD["tt"] * clock4k(crystal))
+    return math.floor(csc / step + 1e-9) * step
 
 
 @dataclasses.dataclass(frozen=True)
@@ -199,8 +278,20 @@ def parameters(crystal=Crystal(), timing=Timing(), vddl=VDDL):
     return values
 
 
-def write_parameters(path, crystal=Crystal(), timing=Timing(), vddl=VDDL):
-    lines = ["* xo32k sizing, written by python3 -m xo32k.sizing --write; edit xo32k/sizing.py instead"]
+def design(crystal_path=CRYSTAL, leakages=None):
+    """The crystal, the timing choices and the worst leakage margin, with the leakage rule held."""
+    crystal = Crystal.read(crystal_path)
+    if leakages is None:
+        leakages = sweep(PA_DEVICES)
+    timing = Timing()
+    margin, device, corner = check_leakage(timing, crystal, leakages)
+    return crystal, timing, (margin, device, corner)
+
+
+def write_parameters(path, crystal_path=CRYSTAL, leakages=None, vddl=VDDL):
+    crystal, timing, (margin, device, corner) = design(crystal_path, leakages)
+    lines = ["* xo32k sizing, written by python3 -m xo32k.sizing --write; edit xo32k/sizing.py instead",
+             f"* least leakage margin: {device} at {corner}, {margin:.3g} times under a tenth of its current"]
     for name, value in parameters(crystal, timing, vddl).items():
         text = value if isinstance(value, str) else f"{value:.6g}"
         lines.append(f".param {name}={text}")

@@ -1,0 +1,2 @@
+frequency = 32768.0
+rm 70e3

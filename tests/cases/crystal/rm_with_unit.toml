@@ -1,0 +1,6 @@
+frequency = 32768.0
+rm = "70k"
+cm = 3.0e-15
+c0 = 1.35e-12
+cl = 1.0e-12
+cl_max = 1.9e-12
