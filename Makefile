@@ -9,6 +9,8 @@ WITHOUT_MOS = cap_array cap_array_small shielded_route shielded_route_bare shiel
 
 # xo32k cells drawn in xschem, netlisted with the sizing parameters in front
 XO_SCHEMATICS =
+# xo32k cells written as RTL, mapped to the kit's standard cells by Yosys
+XO_RTL = xo_divider
 
 .PHONY: all layouts params netlists unit rings tubs signoff crossings study pending test clean
 
@@ -17,8 +19,11 @@ all: layouts netlists
 params:
 	$(PYTHON) -m xo32k.sizing --write xo32k/params.spice
 
-netlists:
+netlists: $(XO_RTL:%=$(BUILD)/netlist/%.spice)
 	$(if $(XO_SCHEMATICS),$(PYTHON) -m xo32k.netlist $(BUILD) $(XO_SCHEMATICS))
+
+$(XO_RTL:%=$(BUILD)/netlist/%.spice): $(BUILD)/netlist/%.spice: xo32k/%.v xo32k/%.tcl xo32k/gatelevel.py signoff/xo32k.toml
+	$(PYTHON) -m xo32k.gatelevel $(BUILD) $*
 
 layouts:
 	$(PYTHON) -m alrik.testcells $(BUILD) $(CELLS)

@@ -93,8 +93,121 @@ budget, which is another reason to keep the load near 1.0 pF.
 xo_divider
 ----------
 
-A synchronous 3-bit counter in sg13g2 standard cells, written as Verilog and mapped by
-Yosys. It gives CLK4K and INJ, a glitch-free window of one CLK32K cycle in eight.
+The divider is a synchronous 3-bit binary counter that advances on every falling edge of
+CLK32K. CLK4K is its top bit, so it has a 50 % duty cycle. INJ comes from a fourth flip-flop,
+which is loaded on the same edge with the decode of count 7. INJ is therefore high for exactly
+the CLK32K period in which the count is 0, it changes only at falling edges and it spans exactly
+one rising edge, which is the edge that starts PP. RSTB is asynchronous. While it is low the
+count is 0 and INJ is high, the first falling edge after release ends INJ, and the eighth
+falling edge brings it back, as if the reset window had begun at a falling edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 0.8 to 1.2 V
+   * - VSS
+     - ground
+     -
+   * - CLK32K
+     - input
+     - from xo_slicer, edges of 10 ns or less
+   * - RSTB
+     - input
+     - active low, asynchronous
+   * - CLK4K
+     - output
+     - top bit of the count, 4.096 kHz
+   * - INJ
+     - output
+     - high for one CLK32K period in eight, from the Q_N pin of its own flip-flop
+
+Three flip-flops can't give INJ straight from a flop, because a counter of eight states in three
+bits uses every code, and then each bit is high in four of them. Four is the least.
+
+The RTL is xo32k/xo_divider.v. ``make netlists`` runs xo32k/gatelevel.py, which runs the Yosys
+script xo32k/xo_divider.tcl against the kit's typical Liberty file (1.20 V, 25 C) and writes
+the cells that Yosys picked as the subcircuit build/netlist/xo_divider.spice. The pin order of
+each cell comes from the kit's sg13g2_stdcell.spice and the port order from signoff/xo32k.toml.
+The script allows sg13g2_dfrbp_1 as the only flip-flop, so INJ is the Q_N pin of its flop and the
+low bit of the count toggles through its own Q_N. The kit has no falling-edge flip-flop, so one
+sg13g2_inv_1 inverts CLK32K for all four clock pins. The mapped netlist has nine cells and
+261 um2 of cell area:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Count
+     - Use
+   * - sg13g2_dfrbp_1
+     - 4
+     - the count and INJ
+   * - sg13g2_inv_1
+     - 1
+     - clock inverter
+   * - sg13g2_xor2_1
+     - 1
+     - next value of bit 1
+   * - sg13g2_nand3_1, sg13g2_a21o_1, sg13g2_and2_1
+     - 3
+     - next value of bit 2, and the decode of count 7 for INJ
+
+tests/test_xo_divider.py runs the testbench tests/cases/xo_divider_tb.v in Icarus Verilog on the
+RTL and on the mapped netlist with the kit's cell models, and on a copy of the RTL with a planted
+bug that counts on the rising edge, which the testbench must catch. The models are read without
+their specify blocks, which Icarus can't parse, so the gate-level run has zero delay.
+
+The bench xo_divider clocks the divider at 32.768 kHz with 10 ns edges after a reset pulse, with
+5 fF on INJ and CLK4K. It prints the figures below only if every INJ and CLK4K edge falls within
+200 ns after its own falling edge of CLK32K and CLK4K has a period of eight CLK32K periods and a
+50 % duty cycle. A mapped netlist with the clock inverter taken out counts on the rising edge,
+and the bench must refuse it (tests/test_xo_divider.py, 45 s). idd_na is averaged over two whole
+periods of CLK4K, and inj_delay_ns is the largest delay from a falling edge of CLK32K to an INJ
+edge, both at VDD/2. These are from
+``signoff sim signoff/xo32k.toml xo_divider --schematic --corner tt`` and the same run at ss_cold
+and ff_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - idd_na
+     - inj_high_us
+     - inj_delay_ns
+   * - tt, 0.9 V, 25 C
+     - 5.13
+     - 30.518
+     - 2.0
+   * - ss_cold, 0.8 V, -25 C
+     - 3.29
+     - 30.518
+     - 4.4
+   * - ff_hot, 1.2 V, 85 C
+     - 145
+     - 30.518
+     - 0.7
+
+The divider does not meet its share of 3.0 nA at tt. A spot run of the same netlist with each
+cell on its own supply gave 1.40, 1.01, 0.81 and 0.81 nA for the flip-flops of bits 0, 1 and 2
+and of INJ, 0.58 nA for the clock inverter and 0.51 nA for the four gates. With CLK32K stopped in
+the reset state, the whole divider drew 1.15 nA at tt, 0.036 nA at ss_cold and 109 nA at ff_hot.
+The INJ flip-flop, whose data hardly ever changes, shows what clocking alone costs, about 0.57 nA
+above its 0.24 nA of leakage. That agrees with the spot run behind the budget, where three
+sg13g2_dfrbp_1 drew 2.7 nA with 0.85 nA of leakage, or 0.62 nA each above leakage. By hand, four
+such flip-flops take 3.6 nA. The clock inverter charges four clock pins of 3.6 fF each (a spot run
+of one pin at tt) and its own output, about 16 fF at 0.9 V and 32.768 kHz, or 0.47 nA. That makes
+4.1 nA before the counter's own toggling, against 5.13 nA simulated.
+
+The bench runs with reltol=1e-4 and chgtol=1e-17. At the default reltol a lone sg13g2_dfrbp_1
+lost the state of its master latch at some clock edges, and with reltol alone some runs stopped
+on "timestep too small" at the clock inverter's output. Any bench that simulates the divider,
+such as xo_tran, needs the same options.
 
 xo_pulsegen
 -----------
