@@ -192,7 +192,7 @@ def test_garbled_arguments_are_refused():
 # Printed figures
 
 def test_main_prints_name_value_lines(capsys):
-    sizing.main()
+    sizing.main([])
     lines = capsys.readouterr().out.splitlines()
     printed = {}
     for line in lines:
