@@ -12,7 +12,7 @@ XO_SCHEMATICS =
 # xo32k cells written as RTL, mapped to the kit's standard cells by Yosys
 XO_RTL = xo_divider
 
-.PHONY: all layouts params netlists unit rings tubs signoff crossings study pending test clean
+.PHONY: all layouts params netlists unit rings tubs signoff signoff-xo32k crossings xo32k-crossings xo32k-mc-cold study pending test clean
 
 all: layouts netlists
 
@@ -44,10 +44,22 @@ unit:
 signoff:
 	signoff run signoff/primitives.toml
 
+signoff-xo32k: netlists
+	signoff run signoff/xo32k.toml
+
 # Study outside CI: the mirror benches at the crossing corners, on the extracted netlists of the last run
 crossings:
 	signoff sim signoff/crossings.toml mirror_n mirror_p mirror_hvn mirror_hvp cc_pair -j 2 --samples 0 --out $(BUILD)/crossings \
 	  --corner ss_cold_low,ff_hot_low,sf_cold_low,sf_hot_high,fs_cold_low,fs_hot_high,ff_cold_high,ss_hot_low
+
+# Study outside CI: timing_mc without mismatch at the crossing corners, on the schematic netlists
+xo32k-crossings: netlists
+	signoff sim signoff/xo32k-crossings.toml timing_mc --schematic -j 2 --samples 0 --out $(BUILD)/xo32k-crossings \
+	  --corner ss_cold_low,ff_hot_low,sf_cold_low,sf_hot_high,fs_cold_low,fs_hot_high,ff_cold_high,ss_hot_low
+
+# Study outside CI: 30 samples of timing_mc at ss_cold, to confirm the factor of 1.2 on the mismatch sigmas
+xo32k-mc-cold: netlists
+	signoff sim signoff/xo32k.toml timing_mc --schematic -j 2 --corner ss_cold --samples 30 --out $(BUILD)/xo32k-mc-cold
 
 # Study outside CI: mirror sizes on schematic netlists, tables written to study/results/
 study:
@@ -57,12 +69,13 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v -e '^#' -e '^ *$$' signoff/pending
 
-test: layouts
+test: layouts netlists
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory rings || status=1; \
 	$(MAKE) --no-print-directory tubs || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory signoff-xo32k || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
