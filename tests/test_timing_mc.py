@@ -17,10 +17,10 @@ def _measurement():
 
 
 def _deck(pp, pv, pp_width=1.0, pv_width=1.0, vdd=0.9):
-    """A motional current of -cos, crossing zero at T/4 and 3T/4 as in the bench, and gate pulses centred at the given offsets."""
+    """A motional current of -cos as in the bench, and gate pulses centred on its zero crossings of the second cycle."""
     lines = ["* timing_mc measurement on ideal waveforms", f"vhalf half 0 {vdd / 2}",
              f"ilm 0 m1 sin(0 1u 32768 0 0 270)", "lm m1 0 1m"]
-    for name, centre, width, base in (("gp", pp, pp_width, PERIOD / 4), ("gv", pv, pv_width, 3 * PERIOD / 4)):
+    for name, centre, width, base in (("gp", pp, pp_width, 5 * PERIOD / 4), ("gv", pv, pv_width, 7 * PERIOD / 4)):
         if centre is None:
             lines.append(f"v{name} {name} 0 0")
             continue
@@ -28,7 +28,7 @@ def _deck(pp, pv, pp_width=1.0, pv_width=1.0, vdd=0.9):
         off = on + width * 1e-6
         lines.append(f"v{name} {name} 0 pwl(0 0 {on:.9g} 0 {on + 2e-9:.9g} {2 * vdd} {off:.9g} {2 * vdd} "
                      f"{off + 2e-9:.9g} 0)")
-    lines += [".control", "tran 1n 26u 0 10n", _measurement(), ".endc", ".end"]
+    lines += [".control", "tran 1n 57u 0 10n", _measurement(), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
