@@ -10,8 +10,8 @@ pulse generator and the all-NMOS driver clamp the pins to VDDL and VSS, and a
 switched-capacitor reference biases the timing so that VDD cancels. The Pierce stage only
 starts the crystal.
 
-None of these parts is built yet. What exists is the crystal model in xo32k/sizing.py, and
-the rules below, which the design review (doc/design_review.rst) set for each part. A part
+Only xo_iref is built, as a schematic. What else exists is the crystal model in
+xo32k/sizing.py, and the rules below, which the design review (doc/design_review.rst) set for each part. A part
 is not finished until it meets them, and until then each rule stands on signoff/pending.
 
 Crystal and injection
@@ -114,12 +114,175 @@ at VSS, so the pull-ups are in super cut-off.
 xo_iref
 -------
 
-A stack of five equal PMOS sets VREF = VDD/5, amplifier A1 regulates VREG to it, and CSC on
-node VCAP is switched between VREG and VSS at 4 kHz, so IREG = CSC VDD f4k / 5. Zero current
-is a stable state, because the amplifiers run on IREF and the clock comes from the slicer.
-A start-up current breaks it while START is high, stays on for a counted number of CLK4K
-cycles after START falls, and returns whenever CLK4K stops for more than two of its periods.
-That count is not chosen yet, and the run time of xo_handoff follows from it.
+The reference makes IREF = CSC VDD/5 f4k from a switched capacitor, so the slicer's ramp and
+the pulse width, which both charge a MIM capacitor to a tap of the same ladder, depend on
+capacitor ratios only. The schematic is ``xo32k/xo_iref.sch``, and every node that holds
+state has a fixed name there.
+
+Five equal hv PMOS diodes (120/2 um, bulk on source) from VDD to VSS set the taps. VREF is one
+device up and drives only the gate of A1, with 0.5 pF of MIM (CREF) against the kick of that
+gate. VTAP is ``xo_tap`` devices up (3) and leaves the cell for hv gates in the slicer and the
+pulse generator. The ladder draws about 50 pA at tt and only tens of fA at ss_cold, where a
+tap takes seconds to recover from a disturbance.
+
+M1 (40/10 um) feeds VREG, which CREG (0.68 pF) holds. CSC on VCAP (a square of side
+``xo_csc_side``, 270 fF) is connected to VREG while CLK4K is high and to VSS while it is low,
+through hv NMOS switches of 0.6/0.45 um with 0.3 um dummies on the opposite phase. An inverter
+and two cross-coupled NOR gates make the non-overlapping phases P1 and P2 from CLK4K.
+
+A1 works in current mode. Its hv PMOS pair (20/2 um, W/L 10) compares VREF with VREG, the VREG
+side runs into the diode MX, and MCS, twice MX, pulls the pass gate PG against the diode MPD.
+M1, M2 and both amplifier tails hang from PG, and A1's tail is a copy of MPD. In balance the
+pair splits evenly, MCS carries exactly the MPD current and VREG sits on VREF, whatever the
+current level. Because the tail follows the reference itself, the loop rings, and a 1.35 pF MIM
+from VREG to PG (CD) damps it. A1 pulls PG down through MCS and MPD lets it up, so PG reaches
+VDD less one diode drop at ff_hot.
+
+M2 copies M1 into D2, the drain of MN0. A2 is a PMOS pair of W/L 10 on D2 and VREG with an NMOS
+mirror load, and it drives NB, the gate of MN0 and of the three outputs, so that D2 follows
+VREG. M1 and M2 then see the same drain voltage. A 1.5 pF Miller capacitor from NB to D2 (CC2)
+compensates it. IBS, IBT and IBP are the drains of hv NMOS copies of MN0 (40/20 um), and the
+load on each is a diode-connected hv PMOS from VDD in the slicer or the pulse generator. M1
+and M2 carry IREF, MPD and the two tails IREF/4 each.
+
+The mirror sizes follow Pelgrom with the kit's mismatch (4.5 mV um for hv PMOS and 7 mV um for
+hv NMOS, per device) and sigma(dI/I) = sigma(dVt)/(n UT) in weak inversion. M1 against M2
+gives 0.96 %, MN0 against an output 1.06 %, the A1 pair 0.56 % of VREF, and the MX to MCS and
+tail to MPD ratios move the pair's balance by 1.0 % and 0.75 %. Together that is 2 %, and
+the Monte Carlo below agrees. About four times the area everywhere would reach 1 %.
+
+Start-up
+~~~~~~~~
+
+Zero current is a stable state, because both amplifiers run on IREF. While the start-up
+current is on, two sinks break it. A 0.3/160 um hv NMOS with its gate on the ladder tap LAD2
+pulls PG, and five 0.3/200 um hv NMOS in series, gated by the start-up signal, pull VREG. The
+VREG sink is the larger one, so A1 stays in regulation while IREF carries the sink current on
+top (about five times IREF at tt). IBT has a 0.3/40 um sink of its own. The start-up current
+is on while START is high and until the second rising edge of CLK4K after START falls, counted
+by two ``sg13g2_dfrbp_1`` whose clock is gated off once the count is done. Two edges leave at
+least one whole CLK4K period, one injection, with the extra slicer bias after START falls,
+and each further edge would cost a flip-flop of leakage, 0.26 nA at tt.
+
+The count restarts whenever a CLK4K level lasts too long. Two timer nodes TA and TB are each
+reset by one CLK4K level and charged by the off current of an hv PMOS (4/0.5 um) into 100 fF,
+and a NOR gate of START, TA and TB clears the flip-flops. The timer needs no IREF, so its time
+follows the leakage. With CLK4K stopped low after 12 ms, the start-up current came back
+0.5 to 1 ms later at ff_hot and 18 to 28 ms later at tt, and while CLK4K runs TA stays below
+0.1 V at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 0.8 to 1.2 V
+   * - VSS
+     - ground
+     -
+   * - START
+     - input
+     - high turns the start-up current on, which stays until the second CLK4K edge after it falls
+   * - CLK4K
+     - input
+     - 4.096 kHz from the divider, switches CSC and clocks the start-up count
+   * - VTAP
+     - output
+     - ladder tap at ``xo_tap`` VDD/5, for hv gates only
+   * - IBS
+     - current sink
+     - IREF for the slicer's ramp source
+   * - IBT
+     - current sink
+     - IREF, plus the IBT start-up sink while the start-up current is on
+   * - IBP
+     - current sink
+     - IREF for the pulse generator
+
+Figures
+~~~~~~~
+
+``signoff sim signoff/xo32k.toml xo_iref --schematic --corner X`` runs
+``xo32k/benches/xo_iref.sp``. Each run starts from the operating point with START high, START
+falls at 1 ms, the bench clock has 10 ns edges, and IREF is the current of IBS into its diode
+load. ``python3 -m xo32k.iref`` prints the hand figures, with cap_cmim at 1.5 fF/um2 and 40 aF/um
+of edge and 10 % more at wcs and 10 % less at bcs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - iref_pa
+     - 206.2
+     - no result
+     - 264.9
+   * - hand figure CSC VDD/5 f4k, pA
+     - 199.0
+     - 194.6
+     - 238.8
+   * - settle_ms, within 1 % of the final value
+     - 14.9
+     - no result
+     - 16.4
+   * - idd_na (budget 1.5 at tt)
+     - 1.46
+     - no result
+     - 90.4
+   * - iref_per_v_0p8, pA/V
+     - 229.9
+     - no result
+     - 231.9
+   * - iref_per_v_0p9, pA/V
+     - 229.1
+     - no result
+     - 229.1
+   * - iref_per_v_1p2, pA/V
+     - 228.5
+     - no result
+     - 220.7
+
+At tt IREF is 3.6 % above the hand figure, and IREF/VDD stays within 0.6 % from 0.8 to
+1.2 V. About 2 % of the error is VREG above VREF, because the pair's loads and the drains of
+MCS and MX do not sit at equal voltages, and 0.7 % is the 1 fF that the bench puts on every
+node (on VCAP too). At ff_hot the error is 11 %: the diode MX runs at only 0.13 V there, and
+the VCAP switches leak into CSC. The supply current at ff_hot is the leakage of the standard
+cells and of the ladder at 85 C, which the budget does not cover.
+
+With the plain trapezoidal rule the instantaneous output currents alternate from one 10 us
+time step to the next by about 15 % at tt (175 and 235 pA around 205 pA), the ringing of the
+rule on the devices' charges after each CLK4K edge. A copy of an output device driven by an
+ideal copy of NB shows the same, so it is not the circuit. With ``xmu=0.3`` the ringing is
+gone and IBS moves by about 1.5 % over a CLK4K period. The bench reads IREF over four periods
+and its settling time through a 122 us low-pass.
+
+At ss_cold the operating point does not converge (gmin and source stepping fail), the
+transient operating point leaves VREF near 0.08 V, and the run stops with a time step too
+small. This is open. The circuit at ss_cold runs on femtoamperes in the ladder and the timers.
+
+Mismatch at tt (``--samples 10``): IREF 206.7 pA mean and 4.0 pA sigma (1.9 %), from 202.7 to
+215.2 pA, settle_ms 14.9 to 15.2, and idd_na 1.44 to 1.54, so three of the ten samples are above
+the budget. In three samples the later run at 0.8 V stopped with a time step too small. The
+bench needs the 1 fF per node (``cshunt``) and the damped trapezoidal rule (``xmu=0.3``): with
+neither, all ten samples stop at the first CLK4K edge, and with the plain trapezoidal rule the
+instantaneous currents ring as described above.
+
+Block benches that need the reference settled use the pattern of
+``xo32k/benches/xo_iref_restart.sp``. A first run settles from START and ends on a CLK4K
+period boundary, ``alterparam`` copies the last values of the state nodes into the parameters
+of ``.ic`` lines, and after ``reset`` a second run starts there with START low. The first run's
+own ``.ic`` values are its operating point, taken with ``op`` before it. The state nodes are
+VREG, VCAP, PG, X1, XB, TAIL1, TAIL2, A2M, NB, D2, the ladder taps VREF, LAD2, VTAP and LAD4,
+the timers TA and TB, and the count COUNT, COUNTB, DONE and STARTUP together with the latch
+nodes net5 and net2 inside the flip-flops x7 and x8. Without the latch nodes the count falls
+back at the restart and the start-up current returns for a period. At tt the second run's
+first 0.98 ms average of IBS was 0.035 % below the last four periods of the first run.
 
 xo_pierce
 ---------

@@ -1,0 +1,124 @@
+"""Hand figures of xo_iref and a check of where its netlist takes VTAP off the VREF ladder."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+from xo32k import sizing
+
+HERE = pathlib.Path(__file__).resolve().parent
+PARAMS = HERE / "params.spice"
+
+# cap_cmim corners scale the area and the edge coefficient together
+CAP_CORNERS = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+CORNERS = {"tt": (0.9, "typ"), "ss_cold": (0.8, "wcs"), "ff_hot": (1.2, "bcs")}
+SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[unpfmk]?)", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def parameters(path=PARAMS):
+    values = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        match = re.match(r"\.param\s+(\w+)\s*=\s*(\S+)", line)
+        if match:
+            values[match.group(1)] = number(match.group(2))
+    if not values:
+        raise ValueError(f"{path}: no .param line")
+    return values
+
+
+def hand_current(vdd, cap="typ", params=None):
+    """IREF = CSC VDD/5 f4k, CSC from the square cap_cmim of side xo_csc_side at the passive corner."""
+    if vdd <= 0:
+        raise ValueError(f"vdd = {vdd!r} must be positive")
+    if cap not in CAP_CORNERS:
+        raise ValueError(f"cap corner {cap!r} is not one of {sorted(CAP_CORNERS)}")
+    params = parameters() if params is None else params
+    side_um = params["xo_csc_side"] * 1e6
+    csc = sizing.mim_capacitance(side_um) * CAP_CORNERS[cap]
+    return csc * vdd / sizing.LADDER * params["xo_f4k"]
+
+
+def _instances(netlist, cell):
+    lines = netlist.splitlines()
+    start = [i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I)]
+    if len(start) != 1:
+        raise NetlistError(f"no single .subckt {cell}")
+    body = []
+    for line in lines[start[0] + 1:]:
+        if re.match(r"\.ends", line, re.I):
+            return body
+        if line[:1].lower() == "x":
+            body.append(line.split())
+    raise NetlistError(f".subckt {cell} has no .ends")
+
+
+def ladder_tap(netlist, net="VTAP", cell="xo_iref"):
+    """How many ladder devices lie between VSS and `net`, read from the cell's netlist.
+
+    The ladder is the chain of diode-connected sg13_hv_pmos (drain on gate) from VSS up to VDD.
+    It must hold exactly five equal devices, each with its bulk on its source.
+    """
+    upward = {}
+    sizes = set()
+    for fields in _instances(netlist, cell):
+        if len(fields) < 6 or fields[5] != "sg13_hv_pmos":
+            continue
+        drain, gate, source, bulk = fields[1:5]
+        if drain != gate:
+            continue
+        if drain in upward:
+            raise NetlistError(f"two ladder devices hang from {drain}")
+        if bulk != source:
+            raise NetlistError(f"{fields[0]}: bulk on {bulk}, not on its source {source}")
+        upward[drain] = source
+        sizes.add((drain, " ".join(sorted(fields[6:]))))
+
+    chain = ["VSS"]
+    while chain[-1] in upward and len(chain) <= sizing.LADDER + 1:
+        chain.append(upward[chain[-1]])
+    if chain[-1] != "VDD" or len(chain) != sizing.LADDER + 1:
+        raise NetlistError(f"the ladder from VSS runs {' - '.join(chain)}, not five devices up to VDD")
+    ladder = set(chain[:-1])
+    ladder_sizes = {size for drain, size in sizes if drain in ladder}
+    if len(ladder_sizes) != 1:
+        raise NetlistError(f"ladder devices differ: {sorted(ladder_sizes)}")
+    if net not in chain:
+        raise NetlistError(f"{net} is not a node of the ladder {' - '.join(chain)}")
+    return chain.index(net)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="xo_iref hand figures and the VTAP position in its netlist")
+    parser.add_argument("netlist", nargs="?", default="build/netlist/xo_iref.spice")
+    args = parser.parse_args(argv)
+    for corner, (vdd, cap) in CORNERS.items():
+        current = hand_current(vdd, cap)
+        print(f"iref_hand_{corner}_pa = {current * 1e12:.2f}")
+        print(f"iref_hand_per_v_{corner} = {current / vdd * 1e12:.2f}")
+    try:
+        tap = ladder_tap(pathlib.Path(args.netlist).read_text())
+    except (OSError, NetlistError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    print(f"vtap_devices_up = {tap}")
+    expected = int(parameters()["xo_tap"])
+    if tap != expected:
+        print(f"VTAP sits {tap} devices up the ladder, xo_tap is {expected}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
