@@ -125,7 +125,7 @@ gate. VTAP is ``xo_tap`` devices up (3) and leaves the cell for hv gates in the 
 pulse generator. The ladder draws about 50 pA at tt and only tens of fA at ss_cold, where a
 tap takes seconds to recover from a disturbance.
 
-M1 (40/10 um) feeds VREG, which CREG (0.68 pF) holds. CSC on VCAP (a square of side
+M1 (80/20 um) feeds VREG, which CREG (0.68 pF) holds. CSC on VCAP (a square of side
 ``xo_csc_side``, 270 fF) is connected to VREG while CLK4K is high and to VSS while it is low,
 through hv NMOS switches of 0.6/0.45 um with 0.3 um dummies on the opposite phase. An inverter
 and two cross-coupled NOR gates make the non-overlapping phases P1 and P2 from CLK4K.
@@ -140,36 +140,54 @@ VDD less one diode drop at ff_hot.
 
 M2 copies M1 into D2, the drain of MN0. A2 is a PMOS pair of W/L 10 on D2 and VREG with an NMOS
 mirror load, and it drives NB, the gate of MN0 and of the three outputs, so that D2 follows
-VREG. M1 and M2 then see the same drain voltage. A 1.5 pF Miller capacitor from NB to D2 (CC2)
+VREG. M1 and M2 then see the same drain voltage. A 0.49 pF Miller capacitor from NB to D2 (CC2)
 compensates it. IBS, IBT and IBP are the drains of hv NMOS copies of MN0 (40/20 um), and the
 load on each is a diode-connected hv PMOS from VDD in the slicer or the pulse generator. M1
 and M2 carry IREF, MPD and the two tails IREF/4 each.
 
 The mirror sizes follow Pelgrom with the kit's mismatch (4.5 mV um for hv PMOS and 7 mV um for
 hv NMOS, per device) and sigma(dI/I) = sigma(dVt)/(n UT) in weak inversion. M1 against M2
-gives 0.96 %, MN0 against an output 1.06 %, the A1 pair 0.56 % of VREF, and the MX to MCS and
-tail to MPD ratios move the pair's balance by 1.0 % and 0.75 %. Together that is 2 %, and
-the Monte Carlo below agrees. About four times the area everywhere would reach 1 %.
+gives 0.48 %, MN0 against an output 1.06 %, the A1 pair 0.56 % of VREF, and the MX to MCS and
+tail to MPD ratios move the pair's balance by 1.0 % and 0.75 %. The Monte Carlo below puts
+about 2 % on IREF itself and only about 0.55 % between one output and another, so the
+terms ahead of M2 dominate. Four times the area on the A1 pair, MX, MXB, MCS, the tails and MPD would
+bring them to half, but in our runs it slowed the loop so much that IREF still rang at 20 ms
+(the X1 node and PG then carry several pF on 25 to 50 pA), and so this version has it on M1
+and M2 only.
 
 Start-up
 ~~~~~~~~
 
-Zero current is a stable state, because both amplifiers run on IREF. While the start-up
-current is on, two sinks break it. A 0.3/160 um hv NMOS with its gate on the ladder tap LAD2
-pulls PG, and five 0.3/200 um hv NMOS in series, gated by the start-up signal, pull VREG. The
-VREG sink is the larger one, so A1 stays in regulation while IREF carries the sink current on
-top (about five times IREF at tt). IBT has a 0.3/40 um sink of its own. The start-up current
-is on while START is high and until the second rising edge of CLK4K after START falls, counted
-by two ``sg13g2_dfrbp_1`` whose clock is gated off once the count is done. Two edges leave at
-least one whole CLK4K period, one injection, with the extra slicer bias after START falls,
-and each further edge would cost a flip-flop of leakage, 0.26 nA at tt.
+Zero current is a stable state, because both amplifiers run on IREF. Two start-up paths break
+it, and neither depends on a ladder tap, because a tap-gated device carries femtoamperes at
+ss_cold and the operating point then has no start. A seed of five hv PMOS in series
+(0.3/200 um each, gates on VSS) feeds A1's tail through the switch MSS (0.3/2 um), which is
+on while DONE is low. The seed is about 0.35 nA at tt, 50 pA at ss_cold and 1.7 nA at
+ff_hot. With VREG below VREF the pair steers it into MX, so MCS pulls PG down and M1 turns on.
+In regulation the pair carries the seed on its VREF side, which holds VREG about 60 mV above
+VREF at tt while the seed is on. The second path sinks VREG through the switch MSR (0.3/2 um, gated
+by STARTUP) and five hv NMOS in series (0.3/200 um, gates on VDD), about 1 nA at tt,
+0.18 nA at ss_cold and 5.6 nA at ff_hot. It is the load that gives the operating point a
+defined current, because CSC does not load VREG at DC. Both switches sit next to the
+regulated nodes and the long devices keep constant gates, so the start-up edge puts only the
+charge of a small switch into VREG and TAIL1. IBT has a 0.3/40 um sink of its own.
+
+The start-up current is on while START is high and until the second rising edge of CLK4K
+after START falls, counted by two ``sg13g2_dfrbp_1`` whose clock is gated off once the count
+is done. Two edges leave at least one whole CLK4K period, one injection, with the extra
+slicer bias after START falls, and each further edge would cost a flip-flop of leakage,
+0.26 nA at tt.
 
 The count restarts whenever a CLK4K level lasts too long. Two timer nodes TA and TB are each
 reset by one CLK4K level and charged by the off current of an hv PMOS (4/0.5 um) into 100 fF,
 and a NOR gate of START, TA and TB clears the flip-flops. The timer needs no IREF, so its time
-follows the leakage. With CLK4K stopped low after 12 ms, the start-up current came back
-0.5 to 1 ms later at ff_hot and 18 to 28 ms later at tt, and while CLK4K runs TA stays below
-0.1 V at ff_hot.
+follows the leakage. This part is unchanged from the first version, which measured that with
+CLK4K stopped low after 12 ms the start-up current came back 0.5 to 1 ms later at ff_hot and
+18 to 28 ms later at tt, far beyond the target of two to ten periods. At ss_cold the leakage
+is lower still, and we have not measured it there. A timer charged from a copy of half
+the MPD current into 48 fF came back after 4.2 to 4.6 periods at tt, but at ff_hot it fired
+during the settling after start-up, when PG carries about twenty times its final current,
+and restarted the count again and again, so it is not in this version.
 
 .. list-table::
    :header-rows: 1
@@ -209,8 +227,9 @@ Figures
 ``signoff sim signoff/xo32k.toml xo_iref --schematic --corner X`` runs
 ``xo32k/benches/xo_iref.sp``. Each run starts from the operating point with START high, START
 falls at 1 ms, the bench clock has 10 ns edges, and IREF is the current of IBS into its diode
-load. ``python3 -m xo32k.iref`` prints the hand figures, with cap_cmim at 1.5 fF/um2 and 40 aF/um
-of edge and 10 % more at wcs and 10 % less at bcs.
+load, averaged over the four CLK4K periods before 20.02 ms. ``python3 -m xo32k.iref`` prints
+the hand figures, with cap_cmim at 1.5 fF/um2 and 40 aF/um of edge and 10 % more at wcs and
+10 % less at bcs.
 
 .. list-table::
    :header-rows: 1
@@ -220,69 +239,99 @@ of edge and 10 % more at wcs and 10 % less at bcs.
      - ss_cold
      - ff_hot
    * - iref_pa
-     - 206.2
-     - no result
-     - 264.9
+     - 205.3
+     - 197.3
+     - 252.8
    * - hand figure CSC VDD/5 f4k, pA
      - 199.0
      - 194.6
      - 238.8
    * - settle_ms, within 1 % of the final value
-     - 14.9
-     - no result
-     - 16.4
+     - 15.8
+     - 9.7
+     - 17.2
    * - idd_na (budget 1.5 at tt)
      - 1.46
-     - no result
+     - 0.67
      - 90.4
    * - iref_per_v_0p8, pA/V
-     - 229.9
-     - no result
-     - 231.9
+     - 228.4
+     - 246.6
+     - 227.3
    * - iref_per_v_0p9, pA/V
-     - 229.1
-     - no result
-     - 229.1
+     - 228.2
+     - 244.6
+     - 219.4
    * - iref_per_v_1p2, pA/V
-     - 228.5
-     - no result
-     - 220.7
+     - 228.6
+     - 244.3
+     - 210.7
 
-At tt IREF is 3.6 % above the hand figure, and IREF/VDD stays within 0.6 % from 0.8 to
-1.2 V. About 2 % of the error is VREG above VREF, because the pair's loads and the drains of
-MCS and MX do not sit at equal voltages, and 0.7 % is the 1 fF that the bench puts on every
-node (on VCAP too). At ff_hot the error is 11 %: the diode MX runs at only 0.13 V there, and
-the VCAP switches leak into CSC. The supply current at ff_hot is the leakage of the standard
-cells and of the ladder at 85 C, which the budget does not cover.
+At tt IREF is 3.2 % above the hand figure and 1.4 % at ss_cold. Part of it is VREG above
+VREF, because the pair's loads and the drains of MCS and MX do not sit at equal voltages, and
+0.7 % is the 1 fF that the bench puts on every node (on VCAP too). At ff_hot the error is
+5.9 %, because the diode MX runs at only 0.13 V there and the VCAP switches leak into CSC.
+The supply current at ff_hot is the leakage of the standard cells and of the ladder at 85 C,
+which the budget does not cover. The settling time is that of the loop at 50 pA in its tails,
+not that of the start-up. A smaller CC2 (0.22 pF) or CD made IREF ring longer, a larger CD
+made it slower, and CC2 at 0.49 pF was the best of the values we ran.
 
-With the plain trapezoidal rule the instantaneous output currents alternate from one 10 us
-time step to the next by about 15 % at tt (175 and 235 pA around 205 pA), the ringing of the
-rule on the devices' charges after each CLK4K edge. A copy of an output device driven by an
-ideal copy of NB shows the same, so it is not the circuit. With ``xmu=0.3`` the ringing is
-gone and IBS moves by about 1.5 % over a CLK4K period. The bench reads IREF over four periods
-and its settling time through a 122 us low-pass.
+Mismatch at tt, ten fixed seeds: the decks that ``signoff sim signoff/xo32k.toml xo_iref
+--schematic --samples 10`` writes, cut after the run at the corner's own supply and run two
+at a time with ngspice (seeds 9 and 10 copied from seed 1 with the seed changed): IBS 206.1 pA mean and 4.3 pA sigma (2.1 %), IBT 2.0 %
+and IBP 1.8 %. IBT and IBP differ from IBS by 0.54 % and 0.59 % sigma. The settling time was
+14.1 to 16.3 ms and idd_na 1.43 to 1.53. Sample 7 stopped at 6.8 ms with a time step too
+small, so these figures are over nine samples.
 
-At ss_cold the operating point does not converge (gmin and source stepping fail), the
-transient operating point leaves VREF near 0.08 V, and the run stops with a time step too
-small. This is open. The circuit at ss_cold runs on femtoamperes in the ladder and the timers.
+Simulation
+~~~~~~~~~~
 
-Mismatch at tt (``--samples 10``): IREF 206.7 pA mean and 4.0 pA sigma (1.9 %), from 202.7 to
-215.2 pA, settle_ms 14.9 to 15.2, and idd_na 1.44 to 1.54, so three of the ten samples are above
-the budget. In three samples the later run at 0.8 V stopped with a time step too small. The
-bench needs the 1 fF per node (``cshunt``) and the damped trapezoidal rule (``xmu=0.3``): with
-neither, all ten samples stop at the first CLK4K edge, and with the plain trapezoidal rule the
-instantaneous currents ring as described above.
+The reference runs on picoamperes and its ladder on femtoamperes at ss_cold, so every deck
+that contains xo_iref needs ``gmin=1e-15``, because the default junction gmin would carry
+more than the ladder. The benches also set ``cshunt=1e-15`` and ``xmu=0.3`` and take at most
+20 us steps. With the plain trapezoidal rule the output currents alternate from one time step
+to the next by about 15 % at tt, the ringing of the rule on the devices' charges after each
+CLK4K edge, and ``xmu=0.3`` damps it.
 
-Block benches that need the reference settled use the pattern of
-``xo32k/benches/xo_iref_restart.sp``. A first run settles from START and ends on a CLK4K
-period boundary, ``alterparam`` copies the last values of the state nodes into the parameters
-of ``.ic`` lines, and after ``reset`` a second run starts there with START low. The first run's
-own ``.ic`` values are its operating point, taken with ``op`` before it. The state nodes are
-VREG, VCAP, PG, X1, XB, TAIL1, TAIL2, A2M, NB, D2, the ladder taps VREF, LAD2, VTAP and LAD4,
-the timers TA and TB, and the count COUNT, COUNTB, DONE and STARTUP together with the latch
-nodes net5 and net2 inside the flip-flops x7 and x8. Without the latch nodes the count falls
-back at the restart and the start-up current returns for a period. At tt the second run's
-first 0.98 ms average of IBS was 0.035 % below the last four periods of the first run.
+A run can still stop with a time step too small at a CLK4K or START edge. In our runs with
+the current schematic about one run in ten stopped this way (three of 23 short runs over the
+three corners and twenty seeds, one of ten bench samples). Where it happens moves with any
+change: node names, the solver, the stop time of the run, or an unrelated device. Gear
+integration and tighter step control made it more frequent, and 10 fF per node made it
+disappear in the runs we tried but adds 3.7 % to CSC, so we do not use it. At ss_cold the bench's operating point
+with KLU instead of the default solver put VREF at 0.09 V instead of 0.16 V, so the femtoampere
+ladder is also where the operating point is least certain.
+
+Restarting from a settled state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Block benches that need the reference settled follow ``xo32k/benches/xo_iref_restart.sp``. The
+first run settles from START and ends on a CLK4K period boundary, with CLK4K low. Each state
+node is tied through a bench switch (``.model hold sw vt=0.5 vh=0.1 ron=1 roff=1e15``) to a
+voltage source, and the switches are open throughout the first run. ``alterparam`` copies the
+last value of each node into its source, and after ``reset`` the second run takes its
+operating point with the switches closed. They open between 1 and 2 ns and START stays low.
+The state nodes are VREG, VCAP, PG, X1, XB, TAIL1, TAIL2, A2M, NB, D2, the ladder taps VREF,
+LAD2, VTAP and LAD4, the timers TA and TB, the count COUNT, COUNTB, DONE and STARTUP, and
+the latch nodes net5 and net2 inside the flip-flops x7 and x8. When the first version left the
+latch nodes out, the count fell back at the restart and the start-up current returned for a
+period.
+
+``signoff sim signoff/xo32k.toml xo_iref_restart --schematic --corner X`` gives the figures
+below. At ss_cold the first run stopped at 2.01 ms with a time step too small. The same deck
+with 10 us steps instead of 20 us ran through, with IREF 196.96 pA and -0.005 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - restart_error_pct, first period of the second run against the last of the first
+     - 0.056
+     - stopped
+     - 0.079
 
 xo_pierce
 ---------

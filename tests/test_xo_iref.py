@@ -74,3 +74,27 @@ def test_schematic_takes_vtap_xo_tap_devices_up(tmp_path):
     out = tmp_path / "xo_iref.spice"
     netlist.netlist("xo_iref", netlist.HERE / "xo_iref.sch", out, tmp_path / "raw")
     assert iref.ladder_tap(out.read_text()) == int(iref.parameters()["xo_tap"])
+
+
+# Devices on ladder taps
+
+def test_tap_gates_of_the_case():
+    case = LADDER.replace(".ends", "XMA1A XB VREF TAIL1 TAIL1 sg13_hv_pmos w=20u l=2u ng=2 m=1\n.ends")
+    assert iref.tap_gates(case) == [("XMA1A", "VREF")]
+
+
+def test_tap_gates_find_a_start_up_device_on_a_tap():
+    case = LADDER.replace(".ends", "XMSPL SUP LAD3 VSS VSS sg13_hv_nmos w=0.3u l=160u ng=1 m=1\n"
+                                   "XMA1A XB VREF TAIL1 TAIL1 sg13_hv_pmos w=20u l=2u ng=2 m=1\n.ends")
+    assert iref.tap_gates(case) == [("XMA1A", "VREF"), ("XMSPL", "LAD3")]
+
+
+def test_tap_gates_refuse_a_broken_ladder():
+    with pytest.raises(iref.NetlistError):
+        iref.tap_gates(LADDER.replace("XML1 VSS VSS VREF VREF", "XML1 VREF VREF VREF VREF"))
+
+
+def test_schematic_hangs_only_a1_on_a_tap(tmp_path):
+    out = tmp_path / "xo_iref.spice"
+    netlist.netlist("xo_iref", netlist.HERE / "xo_iref.sch", out, tmp_path / "raw")
+    assert iref.tap_gates(out.read_text()) == [("XMA1A", "VREF")]

@@ -64,12 +64,7 @@ def _instances(netlist, cell):
     raise NetlistError(f".subckt {cell} has no .ends")
 
 
-def ladder_tap(netlist, net="VTAP", cell="xo_iref"):
-    """How many ladder devices lie between VSS and `net`, read from the cell's netlist.
-
-    The ladder is the chain of diode-connected sg13_hv_pmos (drain on gate) from VSS up to VDD.
-    It must hold exactly five equal devices, each with its bulk on its source.
-    """
+def _ladder(netlist, cell):
     upward = {}
     sizes = set()
     for fields in _instances(netlist, cell):
@@ -94,9 +89,32 @@ def ladder_tap(netlist, net="VTAP", cell="xo_iref"):
     ladder_sizes = {size for drain, size in sizes if drain in ladder}
     if len(ladder_sizes) != 1:
         raise NetlistError(f"ladder devices differ: {sorted(ladder_sizes)}")
+    return chain
+
+
+def ladder_tap(netlist, net="VTAP", cell="xo_iref"):
+    """How many ladder devices lie between VSS and `net`, read from the cell's netlist.
+
+    The ladder is the chain of diode-connected sg13_hv_pmos (drain on gate) from VSS up to VDD.
+    It must hold exactly five equal devices, each with its bulk on its source.
+    """
+    chain = _ladder(netlist, cell)
     if net not in chain:
         raise NetlistError(f"{net} is not a node of the ladder {' - '.join(chain)}")
     return chain.index(net)
+
+
+def tap_gates(netlist, cell="xo_iref"):
+    """(instance, tap) for every device of the cell, ladder diodes aside, whose gate sits on a ladder tap."""
+    taps = set(_ladder(netlist, cell)[1:-1])
+    found = []
+    for fields in _instances(netlist, cell):
+        if len(fields) < 6 or not fields[5].startswith("sg13_"):
+            continue
+        drain, gate = fields[1:3]
+        if gate in taps and drain != gate:
+            found.append((fields[0], gate))
+    return sorted(found)
 
 
 def main(argv=None):
@@ -116,6 +134,15 @@ def main(argv=None):
     expected = int(parameters()["xo_tap"])
     if tap != expected:
         print(f"VTAP sits {tap} devices up the ladder, xo_tap is {expected}", file=sys.stderr)
+        return 1
+
+    # Only A1 may hang on a tap inside the cell. A start-up device gated from a tap carries
+    # femtoamperes at ss_cold, and the operating point then has no start.
+    gates = tap_gates(pathlib.Path(args.netlist).read_text())
+    print("tap_gates = " + " ".join(f"{name}:{net}" for name, net in gates))
+    others = [(name, net) for name, net in gates if net != "VREF"]
+    if others or not gates:
+        print(f"ladder taps inside xo_iref drive {gates or 'nothing'}, only VREF into A1 is allowed", file=sys.stderr)
         return 1
     return 0
 

@@ -169,9 +169,9 @@ C {lab_pin.sym} 2240 370 0 0 {name=l148 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 2240 430 0 0 {name=l149 sig_type=std_logic lab=VREG}
 T {Mirror, VREG reservoir, switched capacitor} 0 680 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=M1
-l=10u
-w=40u
-ng=4
+l=20u
+w=80u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -181,9 +181,9 @@ C {lab_pin.sym} -20 800 0 0 {name=l151 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 770 0 0 {name=l152 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 800 0 0 {name=l153 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 800 0 0 {name=M2
-l=10u
-w=40u
-ng=4
+l=20u
+w=80u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -342,14 +342,14 @@ C {lab_pin.sym} 1300 1230 0 0 {name=l202 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1300 1200 0 0 {name=l203 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=CC2
 model=cap_cmim
-w=31.6u
-l=31.6u
+w=18u
+l=18u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1600 1170 0 0 {name=l204 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1600 1230 0 0 {name=l205 sig_type=std_logic lab=D2}
-T {NMOS outputs and start-up sink} 0 1480 0 0 0.4 0.4 {}
+T {NMOS outputs, start-up sinks and A1 seed} 0 1480 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MN0
 l=20u
 w=40u
@@ -410,31 +410,19 @@ C {lab_pin.sym} 1300 1570 0 0 {name=l222 sig_type=std_logic lab=IBT}
 C {lab_pin.sym} 1260 1600 0 0 {name=l223 sig_type=std_logic lab=STARTUP}
 C {lab_pin.sym} 1300 1630 0 0 {name=l224 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1300 1600 0 0 {name=l225 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1600 0 0 {name=MSPS
-l=0.45u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1600 0 0 {name=MSR
+l=2u
 w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 1570 0 0 {name=l226 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1580 1600 0 0 {name=l227 sig_type=std_logic lab=STARTUP}
-C {lab_pin.sym} 1620 1630 0 0 {name=l228 sig_type=std_logic lab=SUP}
-C {lab_pin.sym} 1620 1600 0 0 {name=l229 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1600 0 0 {name=MSPL
-l=160u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1940 1570 0 0 {name=l230 sig_type=std_logic lab=SUP}
-C {lab_pin.sym} 1900 1600 0 0 {name=l231 sig_type=std_logic lab=LAD2}
-C {lab_pin.sym} 1940 1630 0 0 {name=l232 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1940 1600 0 0 {name=l233 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 1600 0 0 {name=MSR1
+C {lab_pin.sym} 1620 1570 0 0 {name=l299 sig_type=std_logic lab=VREG}
+C {lab_pin.sym} 1580 1600 0 0 {name=l300 sig_type=std_logic lab=STARTUP}
+C {lab_pin.sym} 1620 1630 0 0 {name=l301 sig_type=std_logic lab=SUR0}
+C {lab_pin.sym} 1620 1600 0 0 {name=l302 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1600 0 0 {name=MSR1
 l=200u
 w=0.3u
 ng=1
@@ -442,11 +430,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2260 1570 0 0 {name=l234 sig_type=std_logic lab=VREG}
-C {lab_pin.sym} 2220 1600 0 0 {name=l235 sig_type=std_logic lab=STARTUP}
-C {lab_pin.sym} 2260 1630 0 0 {name=l236 sig_type=std_logic lab=SUR1}
-C {lab_pin.sym} 2260 1600 0 0 {name=l237 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2560 1600 0 0 {name=MSR2
+C {lab_pin.sym} 1940 1570 0 0 {name=l303 sig_type=std_logic lab=SUR0}
+C {lab_pin.sym} 1900 1600 0 0 {name=l304 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1940 1630 0 0 {name=l305 sig_type=std_logic lab=SUR1}
+C {lab_pin.sym} 1940 1600 0 0 {name=l306 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 1600 0 0 {name=MSR2
 l=200u
 w=0.3u
 ng=1
@@ -454,11 +442,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2580 1570 0 0 {name=l238 sig_type=std_logic lab=SUR1}
-C {lab_pin.sym} 2540 1600 0 0 {name=l239 sig_type=std_logic lab=STARTUP}
-C {lab_pin.sym} 2580 1630 0 0 {name=l240 sig_type=std_logic lab=SUR2}
-C {lab_pin.sym} 2580 1600 0 0 {name=l241 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2880 1600 0 0 {name=MSR3
+C {lab_pin.sym} 2260 1570 0 0 {name=l307 sig_type=std_logic lab=SUR1}
+C {lab_pin.sym} 2220 1600 0 0 {name=l308 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2260 1630 0 0 {name=l309 sig_type=std_logic lab=SUR2}
+C {lab_pin.sym} 2260 1600 0 0 {name=l310 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2560 1600 0 0 {name=MSR3
 l=200u
 w=0.3u
 ng=1
@@ -466,11 +454,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2900 1570 0 0 {name=l242 sig_type=std_logic lab=SUR2}
-C {lab_pin.sym} 2860 1600 0 0 {name=l243 sig_type=std_logic lab=STARTUP}
-C {lab_pin.sym} 2900 1630 0 0 {name=l244 sig_type=std_logic lab=SUR3}
-C {lab_pin.sym} 2900 1600 0 0 {name=l245 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1600 0 0 {name=MSR4
+C {lab_pin.sym} 2580 1570 0 0 {name=l311 sig_type=std_logic lab=SUR2}
+C {lab_pin.sym} 2540 1600 0 0 {name=l312 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2580 1630 0 0 {name=l313 sig_type=std_logic lab=SUR3}
+C {lab_pin.sym} 2580 1600 0 0 {name=l314 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 1600 0 0 {name=MSR4
 l=200u
 w=0.3u
 ng=1
@@ -478,11 +466,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3220 1570 0 0 {name=l246 sig_type=std_logic lab=SUR3}
-C {lab_pin.sym} 3180 1600 0 0 {name=l247 sig_type=std_logic lab=STARTUP}
-C {lab_pin.sym} 3220 1630 0 0 {name=l248 sig_type=std_logic lab=SUR4}
-C {lab_pin.sym} 3220 1600 0 0 {name=l249 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3520 1600 0 0 {name=MSR5
+C {lab_pin.sym} 2900 1570 0 0 {name=l315 sig_type=std_logic lab=SUR3}
+C {lab_pin.sym} 2860 1600 0 0 {name=l316 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2900 1630 0 0 {name=l317 sig_type=std_logic lab=SUR4}
+C {lab_pin.sym} 2900 1600 0 0 {name=l318 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1600 0 0 {name=MSR5
 l=200u
 w=0.3u
 ng=1
@@ -490,10 +478,82 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3540 1570 0 0 {name=l250 sig_type=std_logic lab=SUR4}
-C {lab_pin.sym} 3500 1600 0 0 {name=l251 sig_type=std_logic lab=STARTUP}
-C {lab_pin.sym} 3540 1630 0 0 {name=l252 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3540 1600 0 0 {name=l253 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3220 1570 0 0 {name=l319 sig_type=std_logic lab=SUR4}
+C {lab_pin.sym} 3180 1600 0 0 {name=l320 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3220 1630 0 0 {name=l321 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3220 1600 0 0 {name=l322 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3840 1600 0 0 {name=MSD1
+l=200u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3860 1630 0 0 {name=l323 sig_type=std_logic lab=SD1}
+C {lab_pin.sym} 3820 1600 0 0 {name=l324 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3860 1570 0 0 {name=l325 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3860 1600 0 0 {name=l326 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4160 1600 0 0 {name=MSD2
+l=200u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4180 1630 0 0 {name=l327 sig_type=std_logic lab=SD2}
+C {lab_pin.sym} 4140 1600 0 0 {name=l328 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4180 1570 0 0 {name=l329 sig_type=std_logic lab=SD1}
+C {lab_pin.sym} 4180 1600 0 0 {name=l330 sig_type=std_logic lab=SD1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4480 1600 0 0 {name=MSD3
+l=200u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4500 1630 0 0 {name=l331 sig_type=std_logic lab=SD3}
+C {lab_pin.sym} 4460 1600 0 0 {name=l332 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4500 1570 0 0 {name=l333 sig_type=std_logic lab=SD2}
+C {lab_pin.sym} 4500 1600 0 0 {name=l334 sig_type=std_logic lab=SD2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4800 1600 0 0 {name=MSD4
+l=200u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4820 1630 0 0 {name=l335 sig_type=std_logic lab=SD4}
+C {lab_pin.sym} 4780 1600 0 0 {name=l336 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4820 1570 0 0 {name=l337 sig_type=std_logic lab=SD3}
+C {lab_pin.sym} 4820 1600 0 0 {name=l338 sig_type=std_logic lab=SD3}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5120 1600 0 0 {name=MSD5
+l=200u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5140 1630 0 0 {name=l339 sig_type=std_logic lab=SEED}
+C {lab_pin.sym} 5100 1600 0 0 {name=l340 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5140 1570 0 0 {name=l341 sig_type=std_logic lab=SD4}
+C {lab_pin.sym} 5140 1600 0 0 {name=l342 sig_type=std_logic lab=SD4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5440 1600 0 0 {name=MSS
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5460 1630 0 0 {name=l343 sig_type=std_logic lab=TAIL1}
+C {lab_pin.sym} 5420 1600 0 0 {name=l344 sig_type=std_logic lab=DONE}
+C {lab_pin.sym} 5460 1570 0 0 {name=l345 sig_type=std_logic lab=SEED}
+C {lab_pin.sym} 5460 1600 0 0 {name=l346 sig_type=std_logic lab=VDD}
 T {Non-overlapping phases} 0 1880 0 0 0.4 0.4 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 2000 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -40 2000 0 0 {name=l254 sig_type=std_logic lab=CLK4K}

@@ -9,8 +9,8 @@ xo_iref: start-up, settled IREF and supply current, and IREF at 0.8, 0.9 and 1.2
 .param period={1/xo_f4k}
 .param tstart=1m
 * The reference runs on picoamperes, so the junction gmin must stay below them. One fF on
-* every node, about a short wire, and a damped trapezoidal rule (xmu) keep the time step from
-* collapsing at CLK4K edges under mismatch
+* every node, about a short wire, and a damped trapezoidal rule (xmu) take the step-to-step
+* ringing out of the output currents and make a stop at a CLK4K edge rarer
 .options gmin=1e-15 cshunt=1e-15 xmu=0.3
 
 vsupply vdd 0 {vrun > 0 ? vrun : vdd}
@@ -37,10 +37,10 @@ cfilter filtered 0 122p
 
 .control
 * the corner's own supply
-tran 10u 18.06640625m
-meas tran iref_a avg i(vms) from=17.08984375m to=18.06640625m
-meas tran idd_a avg i(vsupply) from=17.08984375m to=18.06640625m
-meas tran vdd_a find v(vdd) at=18m
+tran 20u 20.01953125m
+meas tran iref_a avg i(vms) from=19.04296875m to=20.01953125m
+meas tran idd_a avg i(vsupply) from=19.04296875m to=20.01953125m
+meas tran vdd_a find v(vdd) at=20m
 let iref_pa = iref_a*1e12
 let idd_na = -idd_a*1e9
 let final_na = iref_a*1e9
@@ -57,8 +57,8 @@ foreach supply 0.8 0.9 1.2
   if abs($supply - $corner_supply) > 0.01
     alterparam vrun=$supply
     reset
-    tran 10u 18.06640625m
-    meas tran iref_b avg i(vms) from=17.08984375m to=18.06640625m
+    tran 20u 20.01953125m
+    meas tran iref_b avg i(vms) from=19.04296875m to=20.01953125m
     let per_v = iref_b*1e12/$supply
   end
   if $supply < 0.85

@@ -1,16 +1,18 @@
-xo_iref restart: settle from START, then a second run that starts from the settled state through .ic
-* The pattern for a block bench: the first run settles the reference, its last values at a
-* CLK4K period boundary go into the parameters of the .ic lines, and after reset the second run
-* starts there with START low. The first run's .ic values are its own operating point.
+xo_iref restart: settle from START, then a second run from the settled state held through bench switches
+* The first run settles the reference and ends on a CLK4K period boundary. Its last values go
+* into the hold sources by alterparam, and after reset the second run takes its operating point
+* with every state node tied to its source through a closed switch. The switches open after 2 ns
+* and START stays low. In the first run the switches are open throughout.
 .include $ROOT/xo32k/params.spice
 .param vdd=0.9
 .param period={1/xo_f4k}
 .param tstart=1m
 .param restart=0
 .param s_vreg=0 s_vcap=0 s_pg=0 s_x1=0 s_xb=0 s_tail1=0 s_tail2=0 s_a2m=0 s_nb=0 s_d2=0
-.param s_vref=0 s_lad2=0 s_vtap=0 s_lad4=0 s_ta=0 s_tb=0 s_count=0 s_countb=0 s_done=0 s_startup=0
-.param s_count_net5=0 s_count_net2=0 s_done_net5=0 s_done_net2=0
+.param s_vref=0 s_lad2=0 s_lad4=0 s_ta=0 s_tb=0 s_count=0 s_countb=0 s_done=0 s_startup=0
+.param s_vtap=0 s_x7net5=0 s_x7net2=0 s_x8net5=0 s_x8net2=0
 .options gmin=1e-15 cshunt=1e-15 xmu=0.3
+.model hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
 vsupply vdd 0 {vdd}
 vss vss 0 0
@@ -27,68 +29,62 @@ xls ibs ibs ls ls sg13_hv_pmos w=10u l=10u ng=1 m=1
 xlt ibt ibt lt lt sg13_hv_pmos w=10u l=10u ng=1 m=1
 xlp ibp ibp lp lp sg13_hv_pmos w=10u l=10u ng=1 m=1
 
-.ic v(xref.vreg)={s_vreg} v(xref.vcap)={s_vcap} v(xref.pg)={s_pg} v(xref.x1)={s_x1} v(xref.xb)={s_xb}
-.ic v(xref.tail1)={s_tail1} v(xref.tail2)={s_tail2} v(xref.a2m)={s_a2m} v(xref.nb)={s_nb} v(xref.d2)={s_d2}
-.ic v(xref.vref)={s_vref} v(xref.lad2)={s_lad2} v(vtap)={s_vtap} v(xref.lad4)={s_lad4}
-.ic v(xref.ta)={s_ta} v(xref.tb)={s_tb} v(xref.count)={s_count} v(xref.countb)={s_countb}
-.ic v(xref.done)={s_done} v(xref.startup)={s_startup}
-.ic v(xref.x7.net5)={s_count_net5} v(xref.x7.net2)={s_count_net2} v(xref.x8.net5)={s_done_net5} v(xref.x8.net2)={s_done_net2}
+* hold switches, closed for the operating point of the second run only
+vhold hold 0 pwl(0 {restart} 1n {restart} 2n 0)
+.subckt holdnode node control value=0
+vset set 0 {value}
+sset node set control 0 hold
+.ends
+xhvreg xref.vreg hold holdnode value={s_vreg}
+xhvcap xref.vcap hold holdnode value={s_vcap}
+xhpg xref.pg hold holdnode value={s_pg}
+xhx1 xref.x1 hold holdnode value={s_x1}
+xhxb xref.xb hold holdnode value={s_xb}
+xhtail1 xref.tail1 hold holdnode value={s_tail1}
+xhtail2 xref.tail2 hold holdnode value={s_tail2}
+xha2m xref.a2m hold holdnode value={s_a2m}
+xhnb xref.nb hold holdnode value={s_nb}
+xhd2 xref.d2 hold holdnode value={s_d2}
+xhvref xref.vref hold holdnode value={s_vref}
+xhlad2 xref.lad2 hold holdnode value={s_lad2}
+xhvtap vtap hold holdnode value={s_vtap}
+xhlad4 xref.lad4 hold holdnode value={s_lad4}
+xhta xref.ta hold holdnode value={s_ta}
+xhtb xref.tb hold holdnode value={s_tb}
+xhcount xref.count hold holdnode value={s_count}
+xhcountb xref.countb hold holdnode value={s_countb}
+xhdone xref.done hold holdnode value={s_done}
+xhstartup xref.startup hold holdnode value={s_startup}
+xhx7net5 xref.x7.net5 hold holdnode value={s_x7net5}
+xhx7net2 xref.x7.net2 hold holdnode value={s_x7net2}
+xhx8net5 xref.x8.net5 hold holdnode value={s_x8net5}
+xhx8net2 xref.x8.net2 hold holdnode value={s_x8net2}
 
 .control
-* the first run's .ic values: its own operating point with START high
-op
-foreach node vreg vcap pg x1 xb tail1 tail2 a2m nb d2 vref lad2 lad4 ta tb count countb done startup
-  let value = v(xref.$node)
-  set value = $&value
-  alterparam s_$node = $value
-end
-let value = v(vtap)
-set value = $&value
-alterparam s_vtap = $value
-let value = v(xref.x7.net5)
-set value = $&value
-alterparam s_count_net5 = $value
-let value = v(xref.x7.net2)
-set value = $&value
-alterparam s_count_net2 = $value
-let value = v(xref.x8.net5)
-set value = $&value
-alterparam s_done_net5 = $value
-let value = v(xref.x8.net2)
-set value = $&value
-alterparam s_done_net2 = $value
-reset
-
-* settle, ending on a period boundary
-tran 10u 18.06640625m
-meas tran iref_first avg i(vms) from=17.08984375m to=18.06640625m
+* settle from START, ending on a period boundary
+tran 20u 20.01953125m
+meas tran iref_first avg i(vms) from=19.775390625m to=20.01953125m
 set iref_first = $&iref_first
+
+* last values into the hold sources
 foreach node vreg vcap pg x1 xb tail1 tail2 a2m nb d2 vref lad2 lad4 ta tb count countb done startup
   let value = v(xref.$node)[length(v(xref.$node)) - 1]
-  set value = $&value
-  alterparam s_$node = $value
+  alterparam s_$node = $&value
 end
 let value = v(vtap)[length(v(vtap)) - 1]
-set value = $&value
-alterparam s_vtap = $value
-let value = v(xref.x7.net5)[length(v(xref.x7.net5)) - 1]
-set value = $&value
-alterparam s_count_net5 = $value
-let value = v(xref.x7.net2)[length(v(xref.x7.net2)) - 1]
-set value = $&value
-alterparam s_count_net2 = $value
-let value = v(xref.x8.net5)[length(v(xref.x8.net5)) - 1]
-set value = $&value
-alterparam s_done_net5 = $value
-let value = v(xref.x8.net2)[length(v(xref.x8.net2)) - 1]
-set value = $&value
-alterparam s_done_net2 = $value
+alterparam s_vtap = $&value
+foreach latch net5 net2
+  let value = v(xref.x7.$latch)[length(v(xref.x7.$latch)) - 1]
+  alterparam s_x7$latch = $&value
+  let value = v(xref.x8.$latch)[length(v(xref.x8.$latch)) - 1]
+  alterparam s_x8$latch = $&value
+end
 alterparam restart = 1
 reset
 
-* second run from the settled state, START low throughout
-tran 10u 0.9765625m
-meas tran iref_second avg i(vms) from=0 to=0.9765625m
+* second run from the held state, START low throughout, compared period by period
+tran 20u 0.48828125m
+meas tran iref_second avg i(vms) from=0 to=0.244140625m
 let restart_error_pct = (iref_second/$iref_first - 1)*100
 let iref_restart_pa = iref_second*1e12
 print iref_restart_pa restart_error_pct
