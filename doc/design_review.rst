@@ -208,3 +208,75 @@ m = 3, and for m = 2 it gave 0.77 us late for a 1 % excess of the down current a
 late (with the peak pulse 2.77 us early) for a 1 % excess of the up current. DR13 was worked
 by reading the planned start and stop conditions of the benches. DR14 is arithmetic on the
 rows: 0.95 + 3 × 0.12 = 1.31 us and 1.28 × (1 + 3 × 0.049) = 1.47 us.
+
+Review of the revised leakage rule
+----------------------------------
+
+The Leakage rule and the device columns of the parts were rewritten from measured leakages,
+with every pA branch on hv devices, and the revised plan had a review of its own. It ran short
+ngspice decks on single kit devices and worked arithmetic. None of the plan's circuits was
+simulated in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 37 28 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR15
+     - blocker
+     - The pair charged the ramp through MCP from its own source node, so the ramp could
+       rise only to the higher pin plus the pair's Vsg. An lv PMOS pair (tail 1.6 nA, pins at
+       13 and 137 mV) reached 0.29 to 0.33 V at ff_hot, below the m = 2 tap of 0.48 V, so
+       CLK32K never toggled. An hv pair reaches the tap but takes a common mode of only 0.05
+       to 0.19 V at ss_cold, below the Pierce bias.
+     - The slicer is split. An lv PMOS crossing comparator decides each crossing, and its
+       decision steers a cascoded hv PMOS source of k_s IREF from VDD onto one of two ramps.
+       The Pierce stage is biased below 0.4 V at ss_cold, inside the lv pair's range.
+     - The xo_slicer bench toggles CLK32K at both common modes (75 mV and 350 mV) at tt,
+       ss_cold and ff_hot with the real tap. timing_mc runs the slicer on the crystal.
+   * - DR16
+     - major
+     - The pair did not switch fully (an effective n UT of 25 to 45 mV), so the ramp current
+       followed the input. The trip time moved by 0.46 us from ss_cold to ff_hot with two
+       ramps, and with the valley DC at 1.9 pF ff_hot came 0.69 to 1.03 us late.
+     - Covered by DR15, because the ramp current no longer passes through the pair. The
+       sizing code takes the comparators' delay from the slicer bench.
+     - The own rows timing_centre_pvt and timing_width_pvt on timing_mc at the three corners.
+   * - DR17
+     - major
+     - The Monte Carlo runs at tt, but a current-ratio sigma in weak inversion scales with
+       1 / (n UT), which is 1.2 times larger at -25 C. A design at exactly 0.13 us of centre
+       sigma at tt reaches 0.42 to 0.47 us at three sigma at ss_cold, and a 5 % width sigma
+       becomes 6 %.
+     - Own rows at tt hold the centre sigma to 0.107 us and the width sigma to 4.1 %. One
+       30-sample run at ss_cold outside CI confirms the factor.
+     - The own rows timing_centre_sigma and timing_width_sigma (30 samples at tt), and
+       ``make xo32k-mc-cold`` outside CI.
+   * - DR18
+     - minor
+     - The leakage rule was applied at ff_hot only. From ff_hot to ss_cold a ladder diode's
+       current falls by 1.8e5 and lv gate current only by 560, so a 1 um2 lv gate on the
+       m = 2 tap moves VREF by -12.9 % at tt and -40 % at ss_cold while passing the rule at
+       ff_hot.
+     - The rule holds at all three corners with lv gate current counted, and the ladder taps
+       drive only hv gates.
+     - xo32k/sizing.py sweeps the leakage at the three corners and refuses a device over a
+       tenth of its current (tests/test_sizing_circuit.py). tests/test_xo_netlists.py fails
+       any lv gate on a ladder tap in the built netlists.
+   * - DR19
+     - minor
+     - A1 could not work as one stage. Its hv PMOS pair at 177 pA took a common mode of only
+       0.107 V at W 1 L 5 (VREF is 0.16 V at ss_cold), and at ff_hot it must drive the pass
+       gate to 0.88 to 0.98 V, above what a pair drain reaches.
+     - A1 and A2 use input pairs of W/L 10 or more, and A1 has a second stage, counted in the
+       reference's current.
+     - The xo_iref bench at tt, ss_cold and ff_hot, which compares IREF with CSC VDD/5 f4k.
+
+Cases that held in that review: an hv diode plus one device fits in 0.8 V at ss_cold
+(0.623 V plus 64 to 86 mV), CSC settles onto VREG through a 0.6 um x 0.45 um hv NMOS switch
+to 0.1 % in 10 us of a 122 us half period, that switch's leakage makes IREG 2 % high at
+ff_hot, and the budget stays near 8.6 nA with the crossing comparator running all the time.
