@@ -7,7 +7,7 @@
 * operating point only. One free cycle lets the slicer and the divider find their states; the injection
 * follows in the second cycle.
 .param settle=1
-.param tstart=1m tsettle=18m
+.param tstart=1m tsettle=20m
 .param period={1/xo_f4k} cycle={1/32768}
 .param release={0.95*cycle}
 * The bench clock ends low, its last edge 10 us before the end of the settle
@@ -88,11 +88,12 @@ xh22 xref.x7.net2 state timing_mc_hold value={s_x7_net2}
 xh23 xref.x8.net5 state timing_mc_hold value={s_x8_net5}
 xh24 xref.x8.net2 state timing_mc_hold value={s_x8_net2}
 
-.options method=gear gmin=1e-15 cshunt=1e-15 rshunt=1e14
+* The reference's ladder carries femtoamperes at ss_cold, more than the default gmin would
+.options gmin=1e-15 cshunt=1e-15 rshunt=1e14 xmu=0.3
 .csparam tsettle={tsettle}
 
 .control
-tran 10u $&tsettle
+tran 10u $&tsettle 0 10u
 foreach node vreg vcap pg x1 xb tail1 tail2 a2m nb d2 vref lad2 lad4 ta tb count countb done startup
   let value = v(xref.$node)[length(v(xref.$node)) - 1]
   set value = $&value
@@ -115,8 +116,8 @@ set value = $&value
 alterparam s_x8_net2 = $value
 alterparam settle=0
 reset
-* The divider's flip-flops lose their state at the default tolerances
-option reltol=1e-4 chgtol=1e-17
+* The divider's flip-flops lose their state at the default tolerances, and the slicer's trips need Gear
+option reltol=1e-4 chgtol=1e-17 method=gear
 tran 1n 57u 0 100n
 
 * measurement
