@@ -99,17 +99,168 @@ Yosys. It gives CLK4K and INJ, a glitch-free window of one CLK32K cycle in eight
 xo_pulsegen
 -----------
 
-Inside INJ, PP starts on the rising edge of CLK32K and PV on the falling edge. Each pulse
-ends when k_p IREF charging CPW crosses its threshold, so the width is set by CPW / (k_p CSC)
-and follows IREF like the slicer delay. Two bootstrap circuits, one for each phase, lift the
-driver gates to about 2 VDD.
+The pulse generator is drawn by ``python3 -m xo32k.draw_pulsegen``, which writes
+xo32k/xo_pulsegen.sch and its symbol. Its ports are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Port
+     - Direction
+     - Use
+   * - VDD, VSS
+     - supply
+     -
+   * - CLK32K
+     - input
+     - PP starts on its rising edge, PV on the falling edge after it
+   * - INJ
+     - input
+     - high across the rising edge that starts PP
+   * - START
+     - input
+     - high holds both gates at VSS and resets the sequencing
+   * - IBP
+     - current sink
+     - IREF, taken through the diode MB0 (hv PMOS) from VDD
+   * - VTAP
+     - input
+     - the ladder tap m VDD/5, on the gate of M1 only
+   * - GP, GV
+     - output
+     - driver gates, boosted during PP and PV, at VSS otherwise
+
+Three sg13g2_dfrbp_1 flip-flops do the sequencing. CLK32K reaches a flip-flop only through
+gates that are shut outside the injection window, an and2 with INJ for PP and a nor2 with
+ARMB for PV, so the clock costs nothing in the seven free cycles and no flip-flop ever
+samples INJ. PP is set by the gated rising edge. When PP ends, its falling edge sets ARM,
+which opens the falling edge of CLK32K to the PV flip-flop. PV clears ARM as it starts.
+
+One ramp serves both pulses. While RUN (PP or PV) is high, the mirror MK (kp units of the
+diode MB0, 0.5 um by 20 um each, as kp fingers) charges CPW through the switch MSK. Between
+pulses MCR holds CPW at VSS, MKD holds the mirror drain KD at VDD, and no current flows. The
+comparator is an hv NMOS pair, M1 on VTAP and M2 on CPW, with an hv PMOS mirror load and a
+tail of 80 IREF (MNT, switched by MNS) that runs only during a pulse. Its output X is read by
+MP2 against a small sink, and Z then pulls X to VSS through MF, so the crossing ends in
+positive feedback. Z resets the PP and PV flip-flops, which ends the pulse and resets the
+ramp and the comparator.
+
+Each gate has its own bootstrap. Between pulses, the precharge switch MPC (hv PMOS, gate on
+the driver gate) holds the top plate BT of CB (cap_cmim, 5 um square, about 38 fF) at VDD
+while MPD holds the gate at VSS. When the pulse starts, ENB falls, MPD lets go and MS (hv
+PMOS, body on BT) joins the gate to BT; one inverter later the bottom plate BB rises to VDD
+and lifts BT and the gate to about 1.8 VDD. Only hv devices touch BT and the gates.
+
+The bench xo32k/benches/xo_pulsegen.sp runs one injection window into xo_driver on a
+crystal-like load, with IBP sunk by a mismatch-free hv NMOS mirror from CSC VDD/5 f4k. The
+width is taken where GP or GV crosses VDD/2. The tt column comes from
+``signoff sim signoff/xo32k.toml xo_pulsegen --schematic --corner tt``. At ss_cold and
+ff_hot that command stops with a time step too small at the end of a pulse, so those columns
+come from the same decks (build/signoff/xo32k.sim.xo_pulsegen/spec/xo_pulsegen/CORNER/run.sp)
+run in plain ngspice with ``method=gear`` added to the options line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - width_pp_us, width_pv_us
+     - 1.011, 0.993
+     - 1.471, 1.306
+     - 0.820, 0.818
+   * - delay_pp_ns, delay_pv_ns (CLK32K at VDD/2 to the gate at VDD/2)
+     - 0.8, 1.6
+     - 4.2, 4.4
+     - 0.5, PV on the wrong edge
+   * - boost_v (lower peak of GP and GV)
+     - 1.62
+     - 1.40
+     - 2.00
+   * - hv_stress_v
+     - 1.64
+     - 1.42
+     - 2.00
+   * - idd_na over the 8-cycle window, and between pulses
+     - 3.61, 1.79
+     - 2.21, 0.62
+     - 121, 116
+   * - CPW node less the MIM
+     - 6.4 fF
+     - 5.9 fF
+     - 7.5 fF
+   * - comparator delay, CPW at VTAP to GP at VDD/2
+     - 316 ns
+     - 688 ns
+     - 181 ns
+
+The hand figure m (CPW + 3 fF) / (kp CSC f4k) is 1.003 us at tt, and the run gives 1.011 us.
+The two agree only because two errors cancel: the CPW node carries 6.4 fF more than the MIM
+instead of 3 fF, and the comparator adds 316 ns. The ramp does not start at VSS either. KD
+sits at VDD between pulses and shares its charge with CPW when MSK closes, so CPW starts at
+about 0.2 VDD. At ss_cold PP comes out 0.17 us longer than PV, so the shared ramp does not
+yet keep the two pulses matched at that corner.
+
+The kp mirror is not sized for 1 % either. Each unit is 0.5 um by 20 um, so the hv PMOS
+Pelgrom coefficient of 4.5 mV um gives about 1.4 mV, or 4 % of current in weak inversion. A
+1 % mirror needs about 190 um2 in the diode, and the output's drain capacitance, which grows
+with the unit width, is already the larger part of the parasitic on CPW. Switching the
+mirror also couples its drain swing into IBP (a few mV during the pulse, recovering over tens
+of microseconds), which a cascode or a compensating capacitor on RUN would have to cancel.
+
+``signoff sim signoff/xo32k.toml xo_pulsegen --schematic --samples 10`` was started for ten
+mismatch samples at tt and stopped after 25 minutes. Two samples stopped with a time step too
+small and two had not finished. The other six give width_us
+(the pulse further from 1 us) with a mean of 0.986 us and a sigma of 7.9 %, about twice the
+4.1 % that the whole timing path may use. The kp mirror (about 4 %), the comparator pair
+(4 um by 1 um each) and the delay of the comparator, which follows the tail current, all add
+to it.
+
+The cell is not finished. The supply current at tt is three times its 1.2 nA budget, half of
+it between pulses (three flip-flops, the IBP diode and the tail bias branch). The comparator
+delay moves from 181 to 688 ns over the corners, because at ss_cold VTAP leaves the tail
+device no headroom and the pair runs on what its gates allow, and it is far too large to
+leave to extra_delay. At ff_hot PV starts on the wrong edge and the cell draws 116 nA
+between pulses, neither of which is understood yet.
 
 xo_driver
 ---------
 
-Four sg13_hv_nmos switches of about W = 1 um. During PP, MU1 ties XI to VDDL and MD2 ties XO
-to VSS. During PV, MU2 ties XO to VDDL and MD1 ties XI to VSS. Between pulses the gates sit
-at VSS, so the pull-ups are in super cut-off.
+Four sg13_hv_nmos switches of W = 1 um and L = 0.45 um, drawn by the same script as
+xo32k/xo_driver.sch. During PP (GP high) MU1 ties XI to VDDL and MD2 ties XO to VSS. During
+PV (GV high) MU2 ties XO to VDDL and MD1 ties XI to VSS. Between pulses the gates sit at VSS,
+so the pull-ups MU1 and MU2 see a negative gate-source voltage whenever the pins are above
+VSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Port
+     - Direction
+     - Use
+   * - XI, XO
+     - inout
+     - crystal pins
+   * - VDDL
+     - supply
+     - 0.15 V driver rail
+   * - VSS
+     - ground
+     -
+   * - GP
+     - input
+     - gates of MU1 and MD2
+   * - GV
+     - input
+     - gates of MU2 and MD1
+
+The driver has no VDD pin, so its current from VDD is zero; the gate charge is counted in
+xo_pulsegen. Its leakage from VDDL at ff_hot with both gates at VSS is checked by
+tests/test_pulsegen.py against the 0.1 nA budget: 13.6 pA with the pins at VSS, where
+the pull-ups have no negative gate-source voltage, and less with the pins at 0.075 V.
 
 xo_iref
 -------

@@ -1,0 +1,118 @@
+import re
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from tests.spice import MODELS, figure, ngspice
+from xo32k import draw, draw_pulsegen, netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+needs_xschem = pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem is not installed")
+
+
+def cell_ports(name):
+    config = tomllib.loads((ROOT / "signoff/xo32k.toml").read_text())
+    return next(cell["ports"] for cell in config["cell"] if cell["name"] == name)
+
+
+def netlisted(cell, folder):
+    netlist.netlist(cell, ROOT / f"xo32k/{cell}.sch", folder / f"{cell}.spice", folder / "raw")
+    return (folder / f"{cell}.spice").read_text()
+
+
+# Drawing
+
+def test_committed_schematics_are_the_drawn_ones(tmp_path, monkeypatch):
+    monkeypatch.setattr(draw_pulsegen, "HERE", tmp_path)
+    for symbol in ROOT.glob("xo32k/*.sym"):
+        shutil.copy(symbol, tmp_path)
+    draw_pulsegen.main()
+    for cell in ("xo_pulsegen", "xo_driver"):
+        for suffix in (".sch", ".sym"):
+            drawn = (tmp_path / f"{cell}{suffix}").read_text()
+            assert drawn == (ROOT / f"xo32k/{cell}{suffix}").read_text(), f"{cell}{suffix} is stale"
+
+
+def test_unconnected_pin_is_refused():
+    nmos = draw_pulsegen.mos("hv_nmos", "M1", "A", "B", "C", "VSS", 1.0, 0.45)
+    del nmos.pins["B"]
+    with pytest.raises(draw.DrawError, match="unconnected"):
+        draw.schematic([("A", "inout")], [nmos], draw.kit_symbols())
+
+
+def test_unknown_pin_is_refused():
+    nmos = draw_pulsegen.mos("hv_nmos", "M1", "A", "B", "C", "VSS", 1.0, 0.45)
+    nmos.pins["Q"] = "A"
+    with pytest.raises(draw.DrawError, match="unknown"):
+        draw.schematic([("A", "inout")], [nmos], draw.kit_symbols())
+
+
+def test_repeated_name_is_refused():
+    first = draw_pulsegen.mos("hv_nmos", "M1", "A", "B", "C", "VSS", 1.0, 0.45)
+    second = draw_pulsegen.mos("hv_nmos", "M1", "A", "B", "C", "VSS", 1.0, 0.45)
+    with pytest.raises(draw.DrawError, match="repeat"):
+        draw.schematic([("A", "inout")], [first, second], draw.kit_symbols())
+
+
+def test_missing_symbol_is_refused(tmp_path):
+    with pytest.raises(draw.DrawError, match="no such symbol"):
+        draw.symbol_pins("sg13g2_pr/nokit_nmos.sym", [tmp_path])
+
+
+# Netlists
+
+@needs_xschem
+def test_driver_netlist(tmp_path):
+    text = netlisted("xo_driver", tmp_path)
+    assert re.search(r"^\.subckt xo_driver (.*)$", text, re.M).group(1).split() == cell_ports("xo_driver").split()
+    devices = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("XM")}
+    assert devices["XMU1"][:4] == ["VDDL", "GP", "XI", "VSS"]
+    assert devices["XMD2"][:4] == ["XO", "GP", "VSS", "VSS"]
+    assert devices["XMU2"][:4] == ["VDDL", "GV", "XO", "VSS"]
+    assert devices["XMD1"][:4] == ["XI", "GV", "VSS", "VSS"]
+    assert all(fields[4] == "sg13_hv_nmos" and "w=1u" in fields for fields in devices.values())
+
+
+@needs_xschem
+def test_pulsegen_netlist_ports_and_devices(tmp_path):
+    text = netlisted("xo_pulsegen", tmp_path)
+    ports = re.search(r"^\.subckt xo_pulsegen (.*)$", text, re.M).group(1).split()
+    assert ports == cell_ports("xo_pulsegen").split()
+    lines = [line.split() for line in text.splitlines() if line.startswith("X")]
+    on_tap = [fields for fields in lines if "VTAP" in fields[1:4]]
+    assert on_tap and all(fields[2] == "VTAP" and fields[5] == "sg13_hv_nmos" for fields in on_tap)
+    boosted = {"BTP", "BTV", "GP", "GV"}
+    for fields in lines:
+        if fields[0].startswith("XM") and boosted & set(fields[1:5]):
+            assert fields[5].startswith("sg13_hv_"), f"{fields[0]} reaches a boosted node"
+
+
+# Driver leakage from VDDL at ff_hot, gates at VSS
+
+DRIVER_LEAK = """* xo_driver leakage at ff_hot
+.lib {models}/models/cornerMOShv.lib mos_ff
+.temp 85
+.include {netlist}
+vddl vddl 0 0.15
+vxi xi 0 {pin}
+vxo xo 0 {pin}
+vg g 0 0
+xdrv xi xo vddl 0 g g xo_driver
+.control
+op
+let leak_pa = -i(vddl)*1e12
+print leak_pa
+.endc
+.end
+"""
+
+
+@needs_xschem
+@pytest.mark.parametrize("pin", [0.0, 0.075])
+def test_driver_leaks_little_from_vddl(tmp_path, pin):
+    path = tmp_path / "xo_driver.spice"
+    netlisted("xo_driver", tmp_path)
+    text = ngspice(DRIVER_LEAK.format(models=MODELS, netlist=path, pin=pin), tmp_path)
+    assert 0 < figure(text, "leak_pa") < 100
