@@ -8,7 +8,7 @@ CELLS = mirror_n mirror_p mirror_hvn mirror_hvp ring cc_pair isolated_nmos cap_a
 WITHOUT_MOS = cap_array cap_array_small shielded_route shielded_route_bare shielded_route_metals
 
 # xo32k cells drawn in xschem, netlisted with the sizing parameters in front
-XO_SCHEMATICS = xo_iref
+XO_SCHEMATICS = xo_iref xo_slicer xo_pulsegen xo_driver
 # xo32k cells written as RTL, mapped to the kit's standard cells by Yosys
 XO_RTL = xo_divider
 
