@@ -8,7 +8,7 @@ CELLS = mirror_n mirror_p mirror_hvn mirror_hvp ring cc_pair isolated_nmos cap_a
 WITHOUT_MOS = cap_array cap_array_small shielded_route shielded_route_bare shielded_route_metals
 
 # xo32k cells drawn in xschem, netlisted with the sizing parameters in front
-XO_SCHEMATICS =
+XO_SCHEMATICS = xo_slicer
 
 .PHONY: all layouts params netlists unit rings tubs signoff crossings study pending test clean
 

@@ -68,27 +68,210 @@ shift follows the crystal and its load and does not depend on VDDL or VDD.
 xo_slicer
 ---------
 
-A DC-coupled PMOS pair on XI and XO (the common-centroid pair) steers its whole tail current
-k_s IREF through the cascodes MCP and MCN. The slicer has two matched ramps on equal CRAMP
-capacitors. Each ramp is held at VSS until its own crossing releases it, the peak ramp on the
-rising crossing and the valley ramp on the falling one. It then charges with k_s IREF and
-trips a comparator against the same tap m VDD/5 of the VREF ladder, and is held at VSS again
-once its pulse has been issued. Both delays are then m CRAMP VDD / (5 k_s IREF), and the two
-ramps are laid out as a matched pair so that PP and PV agree. CLK32K rises when the peak ramp
-trips and falls when the valley ramp trips, and each comparator ends in positive feedback so
-that CLK32K has edges of 10 ns or less.
+The slicer turns v(XI) - v(XO) into CLK32K in two halves. A crossing comparator decides the
+sign of v(XI) - v(XO), and its decision DEC steers a switched current source onto one of two
+matched ramps. Each ramp trips a comparator against VTAP, and the trips set and reset the
+CLK32K latch. The ramp current never passes through the input pair, so the ramps can charge to
+VDD less two saturation voltages at every corner. The schematic is drawn by
+``python3 -m xo32k.slicer_drawing``, which writes xo32k/xo_slicer.sch and xo_slicer.sym from
+one device list, so edit the list rather than the schematic.
 
-A single ramp charged up and down against one tap cannot do this, because it reaches the
-tap from VSS on one edge and from near VDD on the other. For m = 3 the valley pulse comes
-2.4 us early. For m = 2 the ramp parks at whichever rail a 1 % imbalance of its up and down
-currents picks, which puts the valley pulse 0.8 or 3.7 us late.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
 
-The nominal delay is shortened by the crossing shift of the valley DC. The slicer delay, the
-pulse generator delay and half the pulse width must add up to T/4 less the shift, which is
-7.63 - 1.04 = 6.59 us at CL = 1.0 pF. The shift moves with the load and with the crystal's
-ESR. In a closed-form model with an ideal slicer, a delay shortened for 1.0 pF left the
-pulses 0.41 us late at 1.9 pF. That spread is taken from the 0.6 us PVT share of the centre
-budget, which is another reason to keep the load near 1.0 pF.
+   * - Port
+     - Direction
+     - Use
+   * - VDD
+     - supply
+     - 0.8 to 1.2 V
+   * - VSS
+     - ground
+     -
+   * - XI, XO
+     - input
+     - crystal pins, gates of the lv PMOS pair only
+   * - VTAP
+     - input
+     - ladder tap m VDD/5, hv gates only
+   * - IBS
+     - bias
+     - sink of IREF, taken through the hv PMOS diode MBS for the ramp source
+   * - IBT
+     - bias
+     - sink of IREF (plus the start-up current), taken through MBT for everything else
+   * - CLK32K
+     - output
+     - rises when the peak ramp trips, falls when the valley ramp trips
+
+Crossing comparator
+~~~~~~~~~~~~~~~~~~~
+
+An lv PMOS pair (MP1 on XI, MP2 on XO, W/L 2/10 um, bulk on its own source node SC) takes a
+tail of 5 IREF from the hv PMOS MTT. Each drain (D1, D2) goes into an hv NMOS sink of about
+0.6 of the tail, so at balance both drains sit near VSS and the side that takes more than its
+sink rises towards SC. The pair's drains only need to stay below SC, so the input range reaches
+down to VSS, and the bench runs it at 75 mV and at 350 mV at every corner. A second pair of small lv NMOS
+(MN5 on D1, MN6 on D2) with an hv tail of 4 IREF pulls on one of two trip nodes, XU for the
+rising crossing and XD for the falling one. We use a pair here rather than single devices
+because its sources float, so the lv leakage at ff_hot cannot pull a trip node on its own.
+
+Each trip node is held high by a small hv PMOS and, once pulled below the threshold of an hv
+inverter, is pulled to VSS by an hv NMOS fed back from that inverter. The trip outputs UP and
+DN set and reset the NOR latch that gives DEC. DEC, through two inverters (ARMU, ARMD), resets
+the trip node that has just fired and arms the other one, so each crossing gives exactly one
+edge of DEC.
+
+Ramps
+~~~~~
+
+The source MKS (hv PMOS, 8 times MBS) feeds node K. The steering cascodes MCP (onto the peak
+ramp RP) and MCN (onto the valley ramp RN) have their gates at VDD when off and at VCAS when on.
+VCAS is an hv PMOS diode carrying about IREF, decoupled by a cap_cmim. Each ramp is a cap_cmim
+of side xo_cramp_side, held at VSS by an hv NMOS reset (MRP, MRN). The peak ramp runs while DEC
+is high and its trip flag TP is low, and the valley ramp while DEC is low and TN is low. When a
+ramp trips, its cascode turns off and its reset turns on, so the source carries no current
+between the trip and the next crossing. K then floats up towards VDD, and the charge it dumps
+on the next ramp when a cascode turns on is a step of about 70 mV at tt at the ramp's start.
+
+Each ramp comparator is an hv NMOS pair (3/0.6 um) on the ramp and on VTAP, with a tail of
+8 IREF that is switched on only while its ramp runs. Its ramp-side drain is the trip node
+XP (XN), built like XU, and the trip output TP (TN) sets (resets) the CLK32K latch. CLK32K is
+buffered by an lv inverter of 0.6/1.2 um.
+
+Node names for plots, inside the instance: DEC (crossing decision), D1 and D2 (pair drains),
+XU and XD (crossing trip nodes), RP and RN (peak and valley ramps), XP and XN (ramp trip
+nodes), TP and TN (trip flags), K (source node), VCAS, VBN.
+
+Testbench and operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+xo32k/benches/xo_slicer.sp drives XI and XO with opposite sines of 62 mV at 32.768 kHz around
+a common mode, sinks IREF = CSC VDD/5 f4k from IBS and IBT with ideal sources and sets VTAP
+to xo_tap VDD/5. It runs once at VDDL/2 (75 mV) and once at the Pierce bias (350 mV,
+figures with _pierce). The pins hold the valley for 200 us, then swing for four periods, and
+the second period is measured.
+
+Newton alone does not find the slicer's operating point: the latches, the pA bias nodes and
+the diode on IBS defeat gmin and source stepping, and ngspice's pseudo-transient fallback
+can stop with every latch halfway and microamps of crowbar current. The bench therefore gives
+nodesets for the bias nodes and for the logic state at the valley (DEC low, the valley ramp
+tripped). Any bench that instantiates the slicer needs the same, or a settle long enough for
+the bias nodes (VBN slews at about 0.1 V/ms from a wrong start). The bench also uses Gear
+integration with chgtol=1e-17 and reltol=1e-4; with the defaults, the transient stopped with a
+time step too small at a trip.
+
+Results
+~~~~~~~
+
+From ``signoff sim signoff/xo32k.toml xo_slicer --schematic --corner tt,ss_cold,ff_hot``
+(schematic netlist, common mode 75 mV unless marked):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - delay_rise_us, delay_fall_us
+     - 12.17, 12.30
+     - 17.97, 18.69
+     - 10.21, 10.23
+   * - the same at 350 mV (_pierce)
+     - 12.87, 12.99
+     - 18.56, 19.09
+     - 11.27, 11.25
+   * - crossing_delay_us (crossing to DEC)
+     - 4.18
+     - 7.00
+     - 3.25
+   * - ramp_us (DEC to the ramp at VTAP)
+     - 6.40
+     - 7.82
+     - 5.52
+   * - trip_delay_us (ramp at VTAP to CLK32K)
+     - 1.60
+     - 3.15
+     - 1.44
+   * - ramp_total_ff (from the ramp's slope)
+     - 21.8
+     - 24.5
+     - 19.5
+   * - edge_ns (slower 10-90 % edge)
+     - 0.07
+     - 1.6
+     - 1.5
+   * - idd_na (less the two IREF sinks)
+     - 5.76
+     - 4.72
+     - 56.6
+   * - toggles in two periods (4 expected)
+     - 4, and 6 at 350 mV
+     - 4
+     - 4
+
+CRAMP is 14.5 fF (xo_cramp_side = 3.06 um), so the ramp node carries 7.3 fF more at tt, read
+from its slope with the nominal 8 IREF (the mirror's own error is counted in it). The step
+from K makes the ramp reach VTAP sooner than that slope says, and the capacitance that
+m (CRAMP + parasitic) / (k_s CSC f4k) must use to give the measured ramp_us is 18.9 fF at tt,
+a parasitic of 4.3 fF against the 3 fF in xo32k/sizing.py. The hand calculation with the slope
+capacitance gives a ramp of 7.40 us at tt against 6.40 us simulated, and 13.18 us for the
+whole delay against 12.17 us. ``python3 -m xo32k.slicer_check`` makes this comparison on a
+bench log, within 20 %, and tests/test_slicer.py runs it on the tt figures.
+
+The comparators together take 5.8 us at tt and 10.2 us at ss_cold, against the 0.15 us that
+sizing.py assumes, so the slicer does not yet meet its timing. Its delay must be about 6.1 us,
+and at ss_cold it is longer than half a period, so the valley ramp starts before the peak
+ramp's edge has been issued. The events still come in order there, but with no margin. The
+two extra toggles at tt and 350 mV are a CLK32K pulse of about 1 ns some 40 ns before a trip.
+It comes and goes with the time step, and its cause is not found yet. Because the divider
+counts falling edges, it must be understood before the slicer drives the divider.
+
+The supply current is more than twice the 2.5 nA budget. By estimate, the crossing comparator
+takes 1.8 nA all the time, the bias branches for VBN and VCAS 0.4 nA, the ramp about 0.8 nA, the
+ramp comparators' tails about 0.7 nA while their ramps run, and each of the four trips in a
+period about 20 fC (2.6 nA), drawn while a trip node crosses the hv inverter's threshold slowly.
+
+Mismatch, from ``signoff sim signoff/xo32k.toml xo_slicer --schematic --corner tt --samples 10``
+(one sample of the ten stopped at 350 mV with a time step too small, and is missing from
+those columns):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - mean
+     - sigma
+   * - delay_rise_us
+     - 12.49
+     - 0.43
+   * - delay_fall_us
+     - 12.86
+     - 0.78
+   * - crossing_delay_us
+     - 4.41
+     - 0.32
+   * - ramp_us
+     - 6.45
+     - 0.25
+   * - trip_delay_us
+     - 1.64
+     - 0.20
+   * - ramp_total_ff
+     - 21.9
+     - 0.36
+
+The slicer's share of the centre sigma was to stay near 0.05 us, so it is about ten times too
+large. By Pelgrom, the k_s mirror (MBS 3/20 um, MKS 24/20 um) gives 1.9 % and 0.12 us, the
+crossing comparator's offset (pair and sinks) about 1.7 mV or 0.07 us at 25 mV/us, and the
+ramp comparator's pair about 7 mV or 0.1 us at the ramp's 73 mV/us. The rest is the delay of
+the slow comparators, which follows the mismatch of the small currents that charge their trip
+nodes. Faster comparators are the next step, and they would shrink both the delay and its
+spread.
 
 xo_divider
 ----------

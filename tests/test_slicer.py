@@ -1,0 +1,100 @@
+import pathlib
+import re
+
+import pytest
+
+from xo32k import slicer_check, slicer_drawing
+from xo32k.slicer_check import CheckError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "xo_slicer_tt.txt"
+DEVICES = {part["name"]: part for part in slicer_drawing.devices()}
+
+
+# Schematic
+
+def test_schematic_is_the_generated_one(tmp_path):
+    slicer_drawing.main(["--folder", str(tmp_path)])
+    for name in ("xo_slicer.sch", "xo_slicer.sym"):
+        assert (tmp_path / name).read_text() == (ROOT / "xo32k" / name).read_text()
+
+
+def test_symbol_and_configuration_port_order():
+    symbol = (ROOT / "xo32k" / "xo_slicer.sym").read_text()
+    order = re.findall(r"^B 5 .*\{name=(\w+) dir=", symbol, re.M)
+    config = (ROOT / "signoff" / "xo32k.toml").read_text()
+    ports = re.search(r'name = "xo_slicer"\nports = "([^"]+)"', config).group(1).split()
+    assert order == ports == ["VDD", "VSS", "XI", "XO", "VTAP", "IBS", "IBT", "CLK32K"]
+
+
+def test_steering_cascodes_feed_the_two_ramps():
+    assert DEVICES["MCP"]["nets"]["d"] == "RP" and DEVICES["MCN"]["nets"]["d"] == "RN"
+    assert DEVICES["MCP"]["nets"]["s"] == DEVICES["MCN"]["nets"]["s"] == DEVICES["MKS"]["nets"]["d"]
+    for name in ("CRP", "CRN"):
+        assert DEVICES[name]["w"] == DEVICES[name]["l"] == "xo_cramp_side"
+
+
+@pytest.mark.parametrize("net", ["VTAP", "RP", "RN"])
+def test_only_hv_gates_on_the_tap_and_the_ramps(net):
+    gates = [part for part in DEVICES.values() if part["kind"] != "cap" and part["nets"]["g"] == net]
+    assert gates
+    assert all(part["kind"].startswith("hv") for part in gates)
+
+
+def test_sources_and_resets_are_hv():
+    for name in ("MKS", "MBS", "MTT", "MBT", "MRP", "MRN", "MCP", "MCN"):
+        assert DEVICES[name]["kind"].startswith("hv"), name
+
+
+def test_ramp_current_never_passes_the_pair():
+    pair_drains = {DEVICES["MP1"]["nets"]["d"], DEVICES["MP2"]["nets"]["d"]}
+    assert not pair_drains & {"K", "RP", "RN"}
+
+
+# Hand calculation of the delay
+
+def test_hand_ramp_time():
+    # 3 x 21.83 fF / (8 x 270 fF x 4096 Hz)
+    assert slicer_check.ramp_time(21.83e-15) == pytest.approx(7.402e-6, rel=1e-3)
+
+
+def test_tt_run_agrees_with_the_hand_calculation():
+    rows = slicer_check.compare(slicer_check.read_figures(CASE.read_text()))
+    assert [name for name, _, _ in rows] == ["ramp_us", "delay_rise_us"]
+
+
+def test_doubled_ramp_fails():
+    text = CASE.read_text().replace("ramp_total_ff = 21.8302", "ramp_total_ff = 43.6604")
+    with pytest.raises(CheckError, match="ramp_us"):
+        slicer_check.compare(slicer_check.read_figures(text))
+
+
+def test_just_past_the_tolerance_fails_and_just_inside_passes():
+    figures = slicer_check.read_figures(CASE.read_text())
+    hand = slicer_check.ramp_time(figures["ramp_total_ff"] * 1e-15) * 1e6
+    slicer_check.compare({**figures, "ramp_us": hand * 0.81, "delay_rise_us": figures["delay_rise_us"]})
+    with pytest.raises(CheckError, match="ramp_us"):
+        slicer_check.compare({**figures, "ramp_us": hand * 0.79})
+
+
+def test_edge_from_the_other_ramp_fails():
+    # CLK32K taken from the valley ramp lands half a period later
+    text = CASE.read_text().replace("delay_rise_us = 12.1708", "delay_rise_us = 27.43")
+    with pytest.raises(CheckError, match="delay_rise_us"):
+        slicer_check.compare(slicer_check.read_figures(text))
+
+
+def test_missing_figure_fails():
+    text = "\n".join(line for line in CASE.read_text().splitlines() if not line.startswith("trip_delay_us"))
+    with pytest.raises(CheckError, match="trip_delay_us"):
+        slicer_check.read_figures(text)
+
+
+def test_garbled_figure_fails():
+    text = CASE.read_text().replace("ramp_us = 6.3977", "ramp_us = 6.39.77")
+    with pytest.raises(CheckError, match="ramp_us"):
+        slicer_check.read_figures(text)
+
+
+def test_unreadable_log_fails(tmp_path):
+    assert slicer_check.main([str(tmp_path / "absent.log")]) == 1
