@@ -29,7 +29,7 @@ vbench bench 0 pulse(0 1 {phase} 10n 10n {period/2-10n} {period})
 vrstbn rstbn 0 pwl(0 0 {release} 0 {release+10n} 1)
 vhaltn haltn 0 pwl(0 1 {release} 1 {release+10n} 0)
 bstart start 0 v=v(vdd)*v(startn)
-bclock clock4k 0 v={settle}*v(vdd)*v(bench)+{1-settle}*v(clk4k)
+bclock clock4k 0 v=settle*v(vdd)*v(bench)+(1-settle)*v(clk4k)
 brstb rstb 0 v=v(cells)*v(rstbn)
 bhalt halt 0 v=v(cells)*v(haltn)
 

@@ -32,13 +32,13 @@ The rings check (alrik/rings.py) is our own. It reads a GDS with KLayout and rep
 
 The tubs check (alrik/tubs.py, `make tubs`) is our own too. Signoff's Magic extraction takes any p-well over nBuLay as isolated, so the check reads the GDS and passes a tub only where a closed n-well ring and nBuLay hold its body apart from the substrate.
 
-Every xo32k cell and the hand-over views are not built yet. signoff/pending lists each of them, and the items of the primitives that signoff can't judge.
+The timing path of xo32k exists as schematics: xo_iref (the switched-capacitor reference), xo_slicer, xo_divider, xo_pulsegen and xo_driver. The oscillator is designed schematic first, so signoff/xo32k.toml lists each cell with no layout and signoff holds the rows to the schematic netlists. Each cell is drawn in xschem (xo32k/*.sch, some written by a drawing script in xo32k/) and netlisted in batch by `make netlists`, with the parameters of xo32k/params.spice in front. xo32k/params.spice is written by the sizing code (`make params`), which reads the crystal from xo32k/crystal.toml and the leakage of the pA devices from ngspice DC runs at the three corners. The divider is Verilog (xo32k/xo_divider.v) mapped to sg13g2 standard cells by Yosys. The bench timing_mc runs the five cells on the crystal model through one injection, and signoff holds it to the specification's mismatch rows and to our own timing rows. The Pierce stage, the top cell, every layout of xo32k and the hand-over views are not built yet. signoff/pending lists each of them, every figure that is not met yet, and the items of the primitives that signoff can't judge.
 
-doc/primitives.rst describes the primitives, the test cells, their benches and results. The mirror sizes come from a study of schematic netlists kept in study/ (`make study`, outside CI), and so does a field solve of the shielded route's cross-section (`python3 study/shield_field.py`, which needs numpy). `make crossings` runs the mirror and pair benches at the crossing corners on the extracted netlists of the last sign-off run. doc/design_review.rst keeps the design review of the xo32k plan, and doc/xo32k.rst the rules that the review set for the parts that are not built yet.
+doc/primitives.rst describes the primitives, the test cells, their benches and results. The mirror sizes come from a study of schematic netlists kept in study/ (`make study`, outside CI), and so does a field solve of the shielded route's cross-section (`python3 study/shield_field.py`, which needs numpy). `make crossings` runs the mirror and pair benches at the crossing corners on the extracted netlists of the last sign-off run. `make xo32k-crossings` runs timing_mc at the crossing corners and `make xo32k-mc-cold` runs its 30 samples at ss_cold, both outside CI. doc/design_review.rst keeps the design reviews of the xo32k plan, and doc/xo32k.rst describes the xo32k cells as built and the rules that the reviews set.
 
 ## Tools
 
-The project needs the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2), KLayout's Python module (pip klayout, or $PYTHON_EXE), ngspice, Magic and Netgen, and the sign-off command `signoff` (see `signoff help`). signoff runs the kit's DRC and LVS, extracts parasitics, runs our benches on the extracted netlists at the locked corners and holds each figure against the specification in signoff/primitives.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+The project needs the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2), KLayout's Python module (pip klayout, or $PYTHON_EXE), ngspice, Magic, Netgen, xschem, Yosys and Icarus Verilog, and the sign-off command `signoff` (see `signoff help`). signoff runs the kit's DRC and LVS, extracts parasitics, runs our benches on the extracted netlists at the locked corners and holds each figure against the specification in signoff/primitives.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 ## Set-up
 
@@ -48,7 +48,7 @@ Main job, which builds every layout and netlist from source into build/:
 python3 -m pip install -e . && make
 ```
 
-Tests, which build, run the unit tests, the rings check and the tubs check, run `signoff run signoff/primitives.toml` whole and print signoff/pending:
+Tests, which build the layouts and netlists, run the unit tests, the rings check and the tubs check, run `signoff run signoff/primitives.toml` and `signoff run signoff/xo32k.toml` whole and print signoff/pending:
 
 ```sh
 python3 -m pip install -e ".[test]" && make test
@@ -61,7 +61,7 @@ python3 -m pip install -e ".[test]" && make test
 | Folder | Contents |
 |---|---|
 | alrik/ | the primitive library, the test cells, the rings check and the benches (alrik/benches/) |
-| xo32k/ | crystal model and sizing code of the oscillator |
+| xo32k/ | crystal model and sizing code of the oscillator, its xschem schematics and symbols, the divider's Verilog and Yosys script, the netlist writers and the benches (xo32k/benches/) |
 | study/ | the mirror sizing study (decks, runner and result tables) and the shield field solve |
 | signoff/ | the sign-off configuration, the copied limits, the rings groups and signoff/pending |
 | tests/ | unit tests, our own inputs and generators of damaged layouts (tests/cases/), files from elsewhere (tests/fixtures/) and planted faults (tests/faults/) |
