@@ -41,6 +41,15 @@ def test_only_hv_gates_on_the_tap_and_the_ramps(net):
     assert all(part["kind"].startswith("hv") for part in gates)
 
 
+def test_crossing_sinks_exceed_half_the_tail():
+    # 0.55 of the tail each: both drains sit low at the crossing, so neither pair side saturates
+    tail = DEVICES["MTT"]["w"] / slicer_drawing.P_UNIT[0]
+    for name in ("MS1", "MS2"):
+        sink = DEVICES[name]["w"] / slicer_drawing.N_UNIT[0]
+        assert DEVICES[name]["l"] == slicer_drawing.N_UNIT[1]
+        assert 0.5 < sink / tail < 0.6
+
+
 def test_sources_and_resets_are_hv():
     for name in ("MKS", "MBS", "MTT", "MBT", "MRP", "MRN", "MCP", "MCN"):
         assert DEVICES[name]["kind"].startswith("hv"), name
@@ -64,7 +73,7 @@ def test_tt_run_agrees_with_the_hand_calculation():
 
 
 def test_doubled_ramp_fails():
-    text = CASE.read_text().replace("ramp_total_ff = 21.8302", "ramp_total_ff = 43.6604")
+    text = CASE.read_text().replace("ramp_total_ff = 21.6681", "ramp_total_ff = 43.3362")
     with pytest.raises(CheckError, match="ramp_us"):
         slicer_check.compare(slicer_check.read_figures(text))
 
@@ -72,14 +81,14 @@ def test_doubled_ramp_fails():
 def test_just_past_the_tolerance_fails_and_just_inside_passes():
     figures = slicer_check.read_figures(CASE.read_text())
     hand = slicer_check.ramp_time(figures["ramp_total_ff"] * 1e-15) * 1e6
-    slicer_check.compare({**figures, "ramp_us": hand * 0.81, "delay_rise_us": figures["delay_rise_us"]})
+    slicer_check.compare({**figures, "ramp_us": hand * 0.71, "delay_rise_us": figures["delay_rise_us"]})
     with pytest.raises(CheckError, match="ramp_us"):
-        slicer_check.compare({**figures, "ramp_us": hand * 0.79})
+        slicer_check.compare({**figures, "ramp_us": hand * 0.69})
 
 
 def test_edge_from_the_other_ramp_fails():
     # CLK32K taken from the valley ramp lands half a period later
-    text = CASE.read_text().replace("delay_rise_us = 12.1708", "delay_rise_us = 27.43")
+    text = CASE.read_text().replace("delay_rise_us = 9.9681", "delay_rise_us = 25.23")
     with pytest.raises(CheckError, match="delay_rise_us"):
         slicer_check.compare(slicer_check.read_figures(text))
 
@@ -91,7 +100,7 @@ def test_missing_figure_fails():
 
 
 def test_garbled_figure_fails():
-    text = CASE.read_text().replace("ramp_us = 6.3977", "ramp_us = 6.39.77")
+    text = CASE.read_text().replace("ramp_us = 5.6622", "ramp_us = 5.66.22")
     with pytest.raises(CheckError, match="ramp_us"):
         slicer_check.read_figures(text)
 

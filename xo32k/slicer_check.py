@@ -40,12 +40,13 @@ def ramp_time(total_capacitance, timing=Timing(), crystal=Crystal()):
     return timing.tap * total_capacitance / (timing.ramp_ratio * timing.csc * clock4k(crystal))
 
 
-def compare(figures, tolerance=0.2, timing=Timing(), crystal=Crystal()):
+def compare(figures, tolerance=0.3, timing=Timing(), crystal=Crystal()):
     """Rows of (name, bench, hand) in us; raises CheckError where they differ by more than tolerance.
 
     The hand ramp takes the capacitance from the ramp's slope. The bench ramp starts with a step, the
-    charge that the source node K dumps when a cascode turns on, so it comes about 14 % short at tt; the
-    tolerance still catches a factor of two or an edge taken from the wrong ramp.
+    charge that the source node K dumps when a cascode turns on, so it comes about 23 % short at tt
+    (K now works 0.1 V further below VDD than in the first version, which had 14 %). The tolerance
+    still catches a factor of two or an edge taken from the wrong ramp.
     """
     hand_ramp = ramp_time(figures["ramp_total_ff"] * 1e-15, timing, crystal) * 1e6
     hand_delay = figures["crossing_delay_us"] + hand_ramp + figures["trip_delay_us"]

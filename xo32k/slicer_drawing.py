@@ -92,18 +92,19 @@ def devices():
         nmos_unit("MBN", "VBN", "VBN", 1),
         mos("hvp", "MBS", "IBS", "IBS", "VDD", 3, 20),
         nmos_short("MCBN", "VCAS", "VBN", 1),
-        mos("hvp", "MCB", "VCAS", "VCAS", "VDD", 0.3, 40),
+        # Long, so that K works 80 mV or more below VDD at ss_cold and MKS stays saturated
+        mos("hvp", "MCB", "VCAS", "VCAS", "VDD", 0.3, 160),
         {"kind": "cap", "name": "CV", "nets": {"c0": "VCAS", "c1": "VSS"}, "w": "5u", "l": "5u"},
 
         # crossing comparator: pair into current sinks, then a second pair that pulls on the trip nodes
         pmos_unit("MTT", "SC", "IBT", 5),
         mos("lvp", "MP1", "D1", "XI", "SC", 2, 10, b="SC"),
         mos("lvp", "MP2", "D2", "XO", "SC", 2, 10, b="SC"),
-        mos("hvn", "MS1", "D1", "VBN", "VSS", 3, 20),
-        mos("hvn", "MS2", "D2", "VBN", "VSS", 3, 20),
+        mos("hvn", "MS1", "D1", "VBN", "VSS", 2.75, 20),
+        mos("hvn", "MS2", "D2", "VBN", "VSS", 2.75, 20),
         mos("lvn", "MN5", "XD", "D1", "SC2", 0.3, 0.5),
         mos("lvn", "MN6", "XU", "D2", "SC2", 0.3, 0.5),
-        nmos_short("MT2", "SC2", "VBN", 4),
+        nmos_short("MT2", "SC2", "VBN", 8),
 
         # crossing decision; one pull-down of each latch is wider, so that neither sits at its midpoint
         *trip("U", "XU", "UP", "ARMU"),
@@ -117,8 +118,10 @@ def devices():
 
         # ramp source and steering
         mos("hvp", "MKS", "K", "IBS", "VDD", 24, 20),
-        mos("hvp", "MCP", "RP", "GP", "K", 2, 0.4),
-        mos("hvp", "MCN", "RN", "GN", "K", 2, 0.4),
+        # Each time a cascode turns on, its gate charge goes into VCAS, which only IREF pulls back.
+        # At 2 um wide, VCAS crept up by 20 to 30 mV a crossing at ss_cold, so they are kept narrow
+        mos("hvp", "MCP", "RP", "GP", "K", 0.6, 0.4),
+        mos("hvp", "MCN", "RN", "GN", "K", 0.6, 0.4),
         mos("hvp", "MGPU", "GP", "ENP", "VDD", 0.3, 0.4),
         mos("lvn", "MGPD", "GP", "ENP", "VCAS", 0.3, 0.13),
         mos("hvp", "MGNU", "GN", "ENN", "VDD", 0.3, 0.4),

@@ -38,7 +38,7 @@ C {lab_pin.sym} 1060 -30 0 0 {name=l17 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1060 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=MCB l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=MCB l=160u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 0 {name=l21 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 1320 -30 0 0 {name=l23 sig_type=std_logic lab=VDD}
@@ -61,12 +61,12 @@ C {lab_pin.sym} 280 230 0 0 {name=l35 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 240 200 0 0 {name=l36 sig_type=std_logic lab=XO}
 C {lab_pin.sym} 280 170 0 0 {name=l37 sig_type=std_logic lab=SC}
 C {lab_pin.sym} 280 200 0 0 {name=l38 sig_type=std_logic lab=SC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=MS1 l=20u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=MS1 l=20u w=2.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 0 {name=l39 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 500 200 0 0 {name=l40 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 540 230 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 200 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 200 0 0 {name=MS2 l=20u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 200 0 0 {name=MS2 l=20u w=2.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l43 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 760 200 0 0 {name=l44 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 800 230 0 0 {name=l45 sig_type=std_logic lab=VSS}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 1320 170 0 0 {name=l51 sig_type=std_logic lab=XU}
 C {lab_pin.sym} 1280 200 0 0 {name=l52 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1320 230 0 0 {name=l53 sig_type=std_logic lab=SC2}
 C {lab_pin.sym} 1320 200 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 200 0 0 {name=MT2 l=5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 200 0 0 {name=MT2 l=5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 170 0 0 {name=l55 sig_type=std_logic lab=SC2}
 C {lab_pin.sym} 1540 200 0 0 {name=l56 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1580 230 0 0 {name=l57 sig_type=std_logic lab=VSS}
@@ -271,12 +271,12 @@ C {lab_pin.sym} 800 1230 0 0 {name=l203 sig_type=std_logic lab=K}
 C {lab_pin.sym} 760 1200 0 0 {name=l204 sig_type=std_logic lab=IBS}
 C {lab_pin.sym} 800 1170 0 0 {name=l205 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 1200 0 0 {name=l206 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1200 0 0 {name=MCP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1200 0 0 {name=MCP l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1230 0 0 {name=l207 sig_type=std_logic lab=RP}
 C {lab_pin.sym} 1020 1200 0 0 {name=l208 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1060 1170 0 0 {name=l209 sig_type=std_logic lab=K}
 C {lab_pin.sym} 1060 1200 0 0 {name=l210 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1200 0 0 {name=MCN l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1200 0 0 {name=MCN l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1230 0 0 {name=l211 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 1280 1200 0 0 {name=l212 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1320 1170 0 0 {name=l213 sig_type=std_logic lab=K}

@@ -24,8 +24,10 @@ xdut vdd vss xi xo vtap ibs ibt clk32k xo_slicer
 
 * Newton finds the op of the latches and the pA bias nodes only from a start near the state at the valley
 * (DEC low, the valley ramp tripped); without it ngspice falls back to a pseudo-transient that can stop in a
-* state with every latch halfway. Gear keeps the latches from ringing.
-.options method=gear chgtol=1e-17 reltol=1e-4
+* state with every latch halfway. Gear keeps the latches from ringing. With the default trtol, a step of
+* about 1.5 ns once flipped the CLK32K latch for that one step at tt and 350 mV, with every input steady,
+* so the bench counted two extra toggles; trtol=1 (or reltol=1e-5) gives 4 with delays within 0.08 us.
+.options method=gear chgtol=1e-17 reltol=1e-4 trtol=1
 .nodeset v(ibt)={vdd<0.85 ? 0.22 : vdd<1.0 ? 0.41 : 0.86} v(ibs)={vdd<0.85 ? 0.22 : vdd<1.0 ? 0.41 : 0.86}
 .nodeset v(xdut.vbn)={vdd<0.85 ? 0.5 : vdd<1.0 ? 0.43 : 0.3} v(xdut.vcas)={vdd-0.55}
 .nodeset v(xdut.dec)=0 v(xdut.decb)={vdd} v(xdut.armu)={vdd} v(xdut.armd)=0 v(xdut.up)=0 v(xdut.dn)=0
