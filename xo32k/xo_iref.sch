@@ -654,3 +654,30 @@ C {lab_pin.sym} 2790 2400 0 0 {name=l295 sig_type=std_logic lab=COUNT}
 C {lab_pin.sym} 2790 2420 0 0 {name=l296 sig_type=std_logic lab=RB}
 C {lab_pin.sym} 2970 2380 0 0 {name=l297 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 2970 2400 0 0 {name=l298 sig_type=std_logic lab=STARTUP}
+C {sg13g2_pr/cap_cmim.sym} 5800 200 0 0 {name=CLAD2
+model=cap_cmim
+w=18u
+l=18u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 5800 170 0 0 {name=lt0a sig_type=std_logic lab=LAD2}
+C {lab_pin.sym} 5800 230 0 0 {name=lt0b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 5800 500 0 0 {name=CTAP
+model=cap_cmim
+w=18u
+l=18u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 5800 470 0 0 {name=lt1a sig_type=std_logic lab=VTAP}
+C {lab_pin.sym} 5800 530 0 0 {name=lt1b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 5800 800 0 0 {name=CLAD4
+model=cap_cmim
+w=18u
+l=18u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 5800 770 0 0 {name=lt2a sig_type=std_logic lab=LAD4}
+C {lab_pin.sym} 5800 830 0 0 {name=lt2b sig_type=std_logic lab=VSS}
