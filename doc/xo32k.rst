@@ -138,27 +138,33 @@ samples INJ. PP is set by the gated rising edge. When PP ends, its falling edge 
 which opens the falling edge of CLK32K to the PV flip-flop. PV clears ARM as it starts.
 
 One ramp serves both pulses. While RUN (PP or PV) is high, the mirror MK (kp units of the
-diode MB0, 0.5 um by 20 um each, as kp fingers) charges CPW through the switch MSK. Between
-pulses MCR holds CPW at VSS, MKD holds the mirror drain KD at VDD, and no current flows. The
-comparator is an hv NMOS pair, M1 on VTAP and M2 on CPW, with an hv PMOS mirror load and a
-tail of 80 IREF (MNT, switched by MNS) that runs only during a pulse. Its output X is read by
-MP2 against a small sink, and Z then pulls X to VSS through MF, so the crossing ends in
-positive feedback. Z resets the PP and PV flip-flops, which ends the pulse and resets the
-ramp and the comparator.
+diode MB0, 0.5 um by 20 um each, as kp fingers) charges CPW through the switch MSK (hv PMOS,
+2 um). Between pulses MCR holds CPW at VSS and MK charges its own drain KD up to VDD, where
+it stops. The comparator is an hv NMOS pair, M1 on VTAP and M2 on CPW, with an hv PMOS
+mirror load and a tail of 80 IREF (MNT) that runs only during a pulse. The tail is switched
+at its drain (MNS, hv), so the source of MNT stays at VSS and the slow bias node NB is not
+disturbed. MXR and MXDR hold both pair outputs X and XD at VDD between pulses, so PP and PV
+start the comparator from the same state. X is read by MP2 against a small sink, and Z then
+pulls X to VSS through MF, so the crossing ends in positive feedback. Z resets the PP and PV
+flip-flops, which ends the pulse and resets the ramp and the comparator. The regeneration
+devices are hv. With lv devices there, the end of a pulse stopped the time steps at ss_cold
+under the options of timing_mc.
 
 Each gate has its own bootstrap. Between pulses, the precharge switch MPC (hv PMOS, gate on
 the driver gate) holds the top plate BT of CB (cap_cmim, 5 um square, about 38 fF) at VDD
 while MPD holds the gate at VSS. When the pulse starts, ENB falls, MPD lets go and MS (hv
-PMOS, body on BT) joins the gate to BT; one inverter later the bottom plate BB rises to VDD
+PMOS, body on BT) joins the gate to BT. One inverter later the bottom plate BB rises to VDD
 and lifts BT and the gate to about 1.8 VDD. Only hv devices touch BT and the gates.
 
 The bench xo32k/benches/xo_pulsegen.sp runs one injection window into xo_driver on a
-crystal-like load, with IBP sunk by a mismatch-free hv NMOS mirror from CSC VDD/5 f4k. The
-width is taken where GP or GV crosses VDD/2. The tt column comes from
-``signoff sim signoff/xo32k.toml xo_pulsegen --schematic --corner tt``. At ss_cold and
-ff_hot that command stops with a time step too small at the end of a pulse, so those columns
-come from the same decks (build/signoff/xo32k.sim.xo_pulsegen/spec/xo_pulsegen/CORNER/run.sp)
-run in plain ngspice with ``method=gear`` added to the options line.
+crystal-like load. It uses the simulator options of timing_mc (gmin=1e-15 cshunt=1e-15
+rshunt=1e14 reltol=1e-4 chgtol=1e-17 method=gear) with noopiter added, and a 100 ns maximum
+step. Without noopiter, Newton from zero finds a false operating point at the pA bias nodes.
+IBP is sunk by an ideal source of CSC VDD/5 f4k, with CSC taken from an AC run of the MIM at
+the corner. Each MIM is measured as two in parallel less one, so the cshunt on every node
+drops out. The width is taken where GP or GV crosses VDD/2. The table comes from
+``signoff sim signoff/xo32k.toml xo_pulsegen --schematic --corner tt,ss_cold,ff_hot``, and
+all three corners run to the end.
 
 .. list-table::
    :header-rows: 1
@@ -168,62 +174,67 @@ run in plain ngspice with ``method=gear`` added to the options line.
      - ss_cold
      - ff_hot
    * - width_pp_us, width_pv_us
-     - 1.011, 0.993
-     - 1.471, 1.306
-     - 0.820, 0.818
+     - 1.205, 1.185
+     - 1.543, 1.519
+     - 1.097, 1.097
    * - delay_pp_ns, delay_pv_ns (CLK32K at VDD/2 to the gate at VDD/2)
-     - 0.8, 1.6
-     - 4.2, 4.4
-     - 0.5, PV on the wrong edge
+     - 2.1, 2.1
+     - 5.1, 5.2
+     - 0.8, 0.7
    * - boost_v (lower peak of GP and GV)
-     - 1.62
-     - 1.40
-     - 2.00
+     - 1.59
+     - 1.47
+     - 1.99
    * - hv_stress_v
-     - 1.64
-     - 1.42
+     - 1.59
+     - 1.47
      - 2.00
    * - idd_na over the 8-cycle window, and between pulses
-     - 3.61, 1.79
-     - 2.21, 0.62
-     - 121, 116
+     - 3.67, 1.58
+     - 2.10, 0.42
+     - 120, 116
    * - CPW node less the MIM
-     - 6.4 fF
-     - 5.9 fF
-     - 7.5 fF
+     - 9.0 fF
+     - 7.6 fF
+     - 10.6 fF
    * - comparator delay, CPW at VTAP to GP at VDD/2
-     - 316 ns
-     - 688 ns
-     - 181 ns
+     - 307 ns
+     - 589 ns
+     - 212 ns
 
-The hand figure m (CPW + 3 fF) / (kp CSC f4k) is 1.003 us at tt, and the run gives 1.011 us.
-The two agree only because two errors cancel: the CPW node carries 6.4 fF more than the MIM
-instead of 3 fF, and the comparator adds 316 ns. The ramp does not start at VSS either. KD
-sits at VDD between pulses and shares its charge with CPW when MSK closes, so CPW starts at
-about 0.2 VDD. At ss_cold PP comes out 0.17 us longer than PV, so the shared ramp does not
-yet keep the two pulses matched at that corner.
+PP and PV now agree within 1.6 % at every corner, and PV starts on the falling edge after PP
+at ff_hot. The current between pulses at ff_hot is standard-cell leakage. One of each cell
+used here (and2, nor2, or2, inv, dfrbp) draws 34.5 nA at ff, 1.2 V and 85 C in an operating
+point, and the cell holds thirteen of them.
+
+The hand figure m (CPW + 3 fF) / (kp CSC f4k) is 1.003 us at tt, and the run gives 1.205 us.
+The difference is the comparator, 307 ns, less the head start that CPW gets from KD. KD sits
+at VDD between pulses and shares its charge with CPW when MSK closes, so CPW starts well above
+VSS. A probe on the ff_hot deck of the
+signoff run made just before MXDR was added showed CPW at 0.36 V 35 ns after PP started. The CPW node also carries 9 fF more than the MIM instead of 3 fF. The
+comparator delay is the larger problem. It moves from 212 to 589 ns over the corners,
+because at ss_cold VTAP (0.48 V) leaves the tail device no headroom and the pair runs on what
+its gates allow. A wider pair does not help, because the gate-drain capacitance of M2 then
+lifts X above VDD as CPW ramps. So the width still spreads from 1.10 to 1.54 us over the
+corners, outside the own rows.
 
 The kp mirror is not sized for 1 % either. Each unit is 0.5 um by 20 um, so the hv PMOS
 Pelgrom coefficient of 4.5 mV um gives about 1.4 mV, or 4 % of current in weak inversion. A
-1 % mirror needs about 190 um2 in the diode, and the output's drain capacitance, which grows
-with the unit width, is already the larger part of the parasitic on CPW. Switching the
-mirror also couples its drain swing into IBP (a few mV during the pulse, recovering over tens
-of microseconds), which a cascode or a compensating capacitor on RUN would have to cancel.
+1 % mirror needs about 190 um2 in the diode. A mirror whose output drain sits on CPW (source
+switched, no drain switch) was tried. With the output as one 4 um by 8 um unit and the diode
+as 40 such units in series, the ratio is exact and nothing is shared at the start, but the
+ramp then runs from VSS and the width at ff_hot came out at 1.8 us. It needs kp or CPW to be
+resized with the real parasitics before it can replace the present mirror.
 
-``signoff sim signoff/xo32k.toml xo_pulsegen --schematic --samples 10`` was started for ten
-mismatch samples at tt and stopped after 25 minutes. Two samples stopped with a time step too
-small and two had not finished. The other six give width_us
-(the pulse further from 1 us) with a mean of 0.986 us and a sigma of 7.9 %, about twice the
-4.1 % that the whole timing path may use. The kp mirror (about 4 %), the comparator pair
-(4 um by 1 um each) and the delay of the comparator, which follows the tail current, all add
-to it.
+``signoff sim signoff/xo32k.toml xo_pulsegen --schematic --samples 10`` ran all ten mismatch
+samples at tt to the end. width_us (the pulse further from 1 us) has a mean of 1.206 us and a
+sigma of 0.063 us, or 5.3 %, against the 4.1 % that the whole timing path may use. PP and PV
+now move together in every sample (PV is 0.01 to 0.02 us shorter), so the spread is in the
+shared parts: the kp mirror (about 4 %), the comparator delay (sigma 34 ns) and the CPW
+parasitic (sigma 0.7 fF).
 
-The cell is not finished. The supply current at tt is three times its 1.2 nA budget, half of
-it between pulses (three flip-flops, the IBP diode and the tail bias branch). The comparator
-delay moves from 181 to 688 ns over the corners, because at ss_cold VTAP leaves the tail
-device no headroom and the pair runs on what its gates allow, and it is far too large to
-leave to extra_delay. At ff_hot PV starts on the wrong edge and the cell draws 116 nA
-between pulses, neither of which is understood yet.
+The supply current at tt is three times its 1.2 nA budget, 1.6 nA of it between pulses
+(three flip-flops, the IBP diode and the tail bias branch MTB and MND).
 
 xo_driver
 ---------

@@ -83,6 +83,10 @@ def test_pulsegen_netlist_ports_and_devices(tmp_path):
     lines = [line.split() for line in text.splitlines() if line.startswith("X")]
     on_tap = [fields for fields in lines if "VTAP" in fields[1:4]]
     assert on_tap and all(fields[2] == "VTAP" and fields[5] == "sg13_hv_nmos" for fields in on_tap)
+    devices = {fields[0]: fields[1:] for fields in lines}
+    assert devices["XMNS"][:3] == ["TAIL", "RUN", "TD"] and devices["XMNS"][4] == "sg13_hv_nmos"
+    assert devices["XMNT"][:3] == ["TD", "NB", "VSS"]
+    assert devices["XMXR"][:2] == ["X", "RUN"] and devices["XMXDR"][:2] == ["XD", "RUN"]
     boosted = {"BTP", "BTV", "GP", "GV"}
     for fields in lines:
         if fields[0].startswith("XM") and boosted & set(fields[1:5]):

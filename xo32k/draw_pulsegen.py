@@ -50,16 +50,15 @@ def pulsegen():
         # kp IREF into CPW
         mos("hv_pmos", "MB0", "IBP", "IBP", "VDD", "VDD", MIRROR_W, MIRROR_L),
         mos("hv_pmos", "MK", "KD", "IBP", "VDD", "VDD", "{xo_kp*%g*1e-6}" % MIRROR_W, MIRROR_L, "{xo_kp}"),
-        mos("hv_pmos", "MSK", "CPW", "RUNB", "KD", "VDD", 0.5, 0.45),
-        mos("hv_pmos", "MKD", "KD", "RUN", "VDD", "VDD", 0.5, 0.45),
+        mos("hv_pmos", "MSK", "CPW", "RUNB", "KD", "VDD", 2.0, 0.45),
         mos("hv_nmos", "MCR", "CPW", "RUNB", "VSS", "VSS", 1.0, 0.45),
         mim("CPW", "CPW", "VSS", "{xo_cpw_side}"),
 
-        # comparator tail
+        # comparator tail, switched at its drain so that NB sees no source swing
         mos("hv_pmos", "MTB", "NB", "IBP", "VDD", "VDD", MIRROR_W, MIRROR_L),
         mos("hv_nmos", "MND", "NB", "NB", "VSS", "VSS", 0.5, 2.0),
-        mos("hv_nmos", "MNT", "TAIL", "NB", "TS", "VSS", 40.0, 2.0, 4),
-        mos("lv_nmos", "MNS", "TS", "RUN", "VSS", "VSS", 1.0, 0.13),
+        mos("hv_nmos", "MNT", "TD", "NB", "VSS", "VSS", 40.0, 2.0, 4),
+        mos("hv_nmos", "MNS", "TAIL", "RUN", "TD", "VSS", 2.0, 0.45),
 
         # pair against the tap
         mos("hv_nmos", "M1", "XD", "VTAP", "TAIL", "VSS", 4.0, 1.0, 2),
@@ -67,12 +66,13 @@ def pulsegen():
         mos("hv_pmos", "MLD", "XD", "XD", "VDD", "VDD", 1.0, 2.0),
         mos("hv_pmos", "MLO", "X", "XD", "VDD", "VDD", 1.0, 2.0),
 
-        # regeneration
+        # regeneration, all hv: with lv devices here the end of a pulse stopped the time steps at ss_cold
         mos("hv_pmos", "MXR", "X", "RUN", "VDD", "VDD", 0.5, 0.45),
-        mos("lv_pmos", "MP2", "Z", "X", "VDD", "VDD", 0.3, 1.0),
+        mos("hv_pmos", "MXDR", "XD", "RUN", "VDD", "VDD", 0.5, 0.45),
+        mos("hv_pmos", "MP2", "Z", "X", "VDD", "VDD", 0.5, 0.45),
         mos("hv_nmos", "MN2", "Z", "NB", "VSS", "VSS", 2.0, 2.0),
-        mos("lv_nmos", "MZR", "Z", "RUNB", "VSS", "VSS", 0.3, 0.13),
-        mos("lv_nmos", "MF", "X", "Z", "F", "VSS", 0.5, 0.13),
+        mos("hv_nmos", "MZR", "Z", "RUNB", "VSS", "VSS", 0.5, 0.45),
+        mos("hv_nmos", "MF", "X", "Z", "F", "VSS", 0.5, 0.45),
         mos("hv_nmos", "MFE", "F", "RUN", "VSS", "VSS", 1.0, 0.45),
 
         # sequencing, with CLK32K reaching a flip-flop only inside INJ and ARM

@@ -24,70 +24,70 @@ C {lab_pin.sym} 380 30 0 0 {name=l_MK_D lab=KD}
 C {lab_pin.sym} 340 0 0 0 {name=l_MK_G lab=IBP}
 C {lab_pin.sym} 380 -30 0 0 {name=l_MK_S lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l_MK_B lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=MSK w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=MSK w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 30 0 0 {name=l_MSK_D lab=CPW}
 C {lab_pin.sym} 700 0 0 0 {name=l_MSK_G lab=RUNB}
 C {lab_pin.sym} 740 -30 0 0 {name=l_MSK_S lab=KD}
 C {lab_pin.sym} 740 0 0 0 {name=l_MSK_B lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 0 0 0 {name=MKD w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 30 0 0 {name=l_MKD_D lab=KD}
-C {lab_pin.sym} 1060 0 0 0 {name=l_MKD_G lab=RUN}
-C {lab_pin.sym} 1100 -30 0 0 {name=l_MKD_S lab=VDD}
-C {lab_pin.sym} 1100 0 0 0 {name=l_MKD_B lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=MCR w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 -30 0 0 {name=l_MCR_D lab=CPW}
-C {lab_pin.sym} 1420 0 0 0 {name=l_MCR_G lab=RUNB}
-C {lab_pin.sym} 1460 30 0 0 {name=l_MCR_S lab=VSS}
-C {lab_pin.sym} 1460 0 0 0 {name=l_MCR_B lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=CPW model=cap_cmim w=\{xo_cpw_side\} l=\{xo_cpw_side\} m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 0 {name=l_CPW_c0 lab=CPW}
-C {lab_pin.sym} 1800 30 0 0 {name=l_CPW_c1 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2160 0 0 0 {name=MTB w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2180 30 0 0 {name=l_MTB_D lab=NB}
-C {lab_pin.sym} 2140 0 0 0 {name=l_MTB_G lab=IBP}
-C {lab_pin.sym} 2180 -30 0 0 {name=l_MTB_S lab=VDD}
-C {lab_pin.sym} 2180 0 0 0 {name=l_MTB_B lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 0 0 0 {name=MND w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2540 -30 0 0 {name=l_MND_D lab=NB}
-C {lab_pin.sym} 2500 0 0 0 {name=l_MND_G lab=NB}
-C {lab_pin.sym} 2540 30 0 0 {name=l_MND_S lab=VSS}
-C {lab_pin.sym} 2540 0 0 0 {name=l_MND_B lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 240 0 0 {name=MNT w=40u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 210 0 0 {name=l_MNT_D lab=TAIL}
-C {lab_pin.sym} -20 240 0 0 {name=l_MNT_G lab=NB}
-C {lab_pin.sym} 20 270 0 0 {name=l_MNT_S lab=TS}
-C {lab_pin.sym} 20 240 0 0 {name=l_MNT_B lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 240 0 0 {name=MNS w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 210 0 0 {name=l_MNS_D lab=TS}
-C {lab_pin.sym} 340 240 0 0 {name=l_MNS_G lab=RUN}
-C {lab_pin.sym} 380 270 0 0 {name=l_MNS_S lab=VSS}
-C {lab_pin.sym} 380 240 0 0 {name=l_MNS_B lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 240 0 0 {name=M1 w=4u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 210 0 0 {name=l_M1_D lab=XD}
-C {lab_pin.sym} 700 240 0 0 {name=l_M1_G lab=VTAP}
-C {lab_pin.sym} 740 270 0 0 {name=l_M1_S lab=TAIL}
-C {lab_pin.sym} 740 240 0 0 {name=l_M1_B lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 240 0 0 {name=M2 w=4u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 210 0 0 {name=l_M2_D lab=X}
-C {lab_pin.sym} 1060 240 0 0 {name=l_M2_G lab=CPW}
-C {lab_pin.sym} 1100 270 0 0 {name=l_M2_S lab=TAIL}
-C {lab_pin.sym} 1100 240 0 0 {name=l_M2_B lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 240 0 0 {name=MLD w=1u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 270 0 0 {name=l_MLD_D lab=XD}
-C {lab_pin.sym} 1420 240 0 0 {name=l_MLD_G lab=XD}
-C {lab_pin.sym} 1460 210 0 0 {name=l_MLD_S lab=VDD}
-C {lab_pin.sym} 1460 240 0 0 {name=l_MLD_B lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 240 0 0 {name=MLO w=1u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 270 0 0 {name=l_MLO_D lab=X}
-C {lab_pin.sym} 1780 240 0 0 {name=l_MLO_G lab=XD}
-C {lab_pin.sym} 1820 210 0 0 {name=l_MLO_S lab=VDD}
-C {lab_pin.sym} 1820 240 0 0 {name=l_MLO_B lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2160 240 0 0 {name=MXR w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2180 270 0 0 {name=l_MXR_D lab=X}
-C {lab_pin.sym} 2140 240 0 0 {name=l_MXR_G lab=RUN}
-C {lab_pin.sym} 2180 210 0 0 {name=l_MXR_S lab=VDD}
-C {lab_pin.sym} 2180 240 0 0 {name=l_MXR_B lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 240 0 0 {name=MP2 w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=MCR w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 -30 0 0 {name=l_MCR_D lab=CPW}
+C {lab_pin.sym} 1060 0 0 0 {name=l_MCR_G lab=RUNB}
+C {lab_pin.sym} 1100 30 0 0 {name=l_MCR_S lab=VSS}
+C {lab_pin.sym} 1100 0 0 0 {name=l_MCR_B lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1440 0 0 0 {name=CPW model=cap_cmim w=\{xo_cpw_side\} l=\{xo_cpw_side\} m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 -30 0 0 {name=l_CPW_c0 lab=CPW}
+C {lab_pin.sym} 1440 30 0 0 {name=l_CPW_c1 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MTB w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 30 0 0 {name=l_MTB_D lab=NB}
+C {lab_pin.sym} 1780 0 0 0 {name=l_MTB_G lab=IBP}
+C {lab_pin.sym} 1820 -30 0 0 {name=l_MTB_S lab=VDD}
+C {lab_pin.sym} 1820 0 0 0 {name=l_MTB_B lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 0 0 0 {name=MND w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 -30 0 0 {name=l_MND_D lab=NB}
+C {lab_pin.sym} 2140 0 0 0 {name=l_MND_G lab=NB}
+C {lab_pin.sym} 2180 30 0 0 {name=l_MND_S lab=VSS}
+C {lab_pin.sym} 2180 0 0 0 {name=l_MND_B lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 0 0 0 {name=MNT w=40u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 -30 0 0 {name=l_MNT_D lab=TD}
+C {lab_pin.sym} 2500 0 0 0 {name=l_MNT_G lab=NB}
+C {lab_pin.sym} 2540 30 0 0 {name=l_MNT_S lab=VSS}
+C {lab_pin.sym} 2540 0 0 0 {name=l_MNT_B lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 240 0 0 {name=MNS w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 210 0 0 {name=l_MNS_D lab=TAIL}
+C {lab_pin.sym} -20 240 0 0 {name=l_MNS_G lab=RUN}
+C {lab_pin.sym} 20 270 0 0 {name=l_MNS_S lab=TD}
+C {lab_pin.sym} 20 240 0 0 {name=l_MNS_B lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 240 0 0 {name=M1 w=4u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 210 0 0 {name=l_M1_D lab=XD}
+C {lab_pin.sym} 340 240 0 0 {name=l_M1_G lab=VTAP}
+C {lab_pin.sym} 380 270 0 0 {name=l_M1_S lab=TAIL}
+C {lab_pin.sym} 380 240 0 0 {name=l_M1_B lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 240 0 0 {name=M2 w=4u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 210 0 0 {name=l_M2_D lab=X}
+C {lab_pin.sym} 700 240 0 0 {name=l_M2_G lab=CPW}
+C {lab_pin.sym} 740 270 0 0 {name=l_M2_S lab=TAIL}
+C {lab_pin.sym} 740 240 0 0 {name=l_M2_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 240 0 0 {name=MLD w=1u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 270 0 0 {name=l_MLD_D lab=XD}
+C {lab_pin.sym} 1060 240 0 0 {name=l_MLD_G lab=XD}
+C {lab_pin.sym} 1100 210 0 0 {name=l_MLD_S lab=VDD}
+C {lab_pin.sym} 1100 240 0 0 {name=l_MLD_B lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 240 0 0 {name=MLO w=1u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 270 0 0 {name=l_MLO_D lab=X}
+C {lab_pin.sym} 1420 240 0 0 {name=l_MLO_G lab=XD}
+C {lab_pin.sym} 1460 210 0 0 {name=l_MLO_S lab=VDD}
+C {lab_pin.sym} 1460 240 0 0 {name=l_MLO_B lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 240 0 0 {name=MXR w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 270 0 0 {name=l_MXR_D lab=X}
+C {lab_pin.sym} 1780 240 0 0 {name=l_MXR_G lab=RUN}
+C {lab_pin.sym} 1820 210 0 0 {name=l_MXR_S lab=VDD}
+C {lab_pin.sym} 1820 240 0 0 {name=l_MXR_B lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2160 240 0 0 {name=MXDR w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 270 0 0 {name=l_MXDR_D lab=XD}
+C {lab_pin.sym} 2140 240 0 0 {name=l_MXDR_G lab=RUN}
+C {lab_pin.sym} 2180 210 0 0 {name=l_MXDR_S lab=VDD}
+C {lab_pin.sym} 2180 240 0 0 {name=l_MXDR_B lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 240 0 0 {name=MP2 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 270 0 0 {name=l_MP2_D lab=Z}
 C {lab_pin.sym} 2500 240 0 0 {name=l_MP2_G lab=X}
 C {lab_pin.sym} 2540 210 0 0 {name=l_MP2_S lab=VDD}
@@ -97,12 +97,12 @@ C {lab_pin.sym} 20 450 0 0 {name=l_MN2_D lab=Z}
 C {lab_pin.sym} -20 480 0 0 {name=l_MN2_G lab=NB}
 C {lab_pin.sym} 20 510 0 0 {name=l_MN2_S lab=VSS}
 C {lab_pin.sym} 20 480 0 0 {name=l_MN2_B lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 480 0 0 {name=MZR w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 480 0 0 {name=MZR w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 450 0 0 {name=l_MZR_D lab=Z}
 C {lab_pin.sym} 340 480 0 0 {name=l_MZR_G lab=RUNB}
 C {lab_pin.sym} 380 510 0 0 {name=l_MZR_S lab=VSS}
 C {lab_pin.sym} 380 480 0 0 {name=l_MZR_B lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 480 0 0 {name=MF w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 480 0 0 {name=MF w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 450 0 0 {name=l_MF_D lab=X}
 C {lab_pin.sym} 700 480 0 0 {name=l_MF_G lab=Z}
 C {lab_pin.sym} 740 510 0 0 {name=l_MF_S lab=F}

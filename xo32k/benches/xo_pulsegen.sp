@@ -1,8 +1,8 @@
 xo_pulsegen: one injection window of PP and PV into xo_driver on a crystal-like load
 .include $ROOT/xo32k/params.spice
-* Newton from zero finds a false operating point at the pA bias nodes, so gmin stepping starts the
-* operating point, and a 10 fS shunt on every node keeps those nodes from stopping the time steps
-.option noopiter rshunt=1e14
+* Options of timing_mc. Newton from zero finds a false operating point at the pA bias nodes, so
+* noopiter lets gmin stepping start the operating point
+.options gmin=1e-15 cshunt=1e-15 rshunt=1e14 reltol=1e-4 chgtol=1e-17 method=gear noopiter
 .param period={1/32768}
 .param t0=2u
 .param window={8*period}
@@ -22,15 +22,19 @@ vstart start 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
 vclk clk32k 0 pulse({vdd} 0 {t0} 10n 10n {period/2-10n} {period})
 vinj inj 0 pwl(0 0 {t0+11n} 0 {t0+21n} {vdd} {t0+period+11n} {vdd} {t0+period+21n} 0)
 
-* IREF = CSC vdd/5 f4k with CSC a cap_cmim at this corner, set once its value is known,
-* sunk by an hv NMOS mirror as in xo_iref, without mismatch of its own
-ibp vdd iref_gate 200p
-xref iref_gate iref_gate 0 0 sg13_hv_nmos w=2u l=5u ng=1 m=1 mm_ok=0
-xout ibp iref_gate 0 0 sg13_hv_nmos w=2u l=5u ng=1 m=1 mm_ok=0
+* IREF = CSC vdd/5 f4k with CSC a cap_cmim at this corner, set once its value is known. An ideal
+* sink stands for the hv NMOS output of xo_iref, because a pA bench mirror of its own stops the
+* time steps at the end of a pulse under the timing_mc options
+ibp ibp 0 200p
+* each MIM is the difference of two and one in parallel, so that cshunt on every node drops out
 vcsc ref_csc 0 dc 0 ac 1
 xcsc ref_csc 0 cap_cmim w={xo_csc_side} l={xo_csc_side} m=1
+vcsc2 ref_csc2 0 dc 0 ac 1
+xcsc2 ref_csc2 0 cap_cmim w={xo_csc_side} l={xo_csc_side} m=2
 vcpw ref_cpw 0 dc 0 ac 1
 xcpw ref_cpw 0 cap_cmim w={xo_cpw_side} l={xo_cpw_side} m=1
+vcpw2 ref_cpw2 0 dc 0 ac 1
+xcpw2 ref_cpw2 0 cap_cmim w={xo_cpw_side} l={xo_cpw_side} m=2
 
 xdut vdd 0 clk32k inj start ibp vtap gp gv xo_pulsegen
 xdrv xi xo vddl 0 gp gv xo_driver
@@ -45,14 +49,15 @@ vpins pins 0 0.075
 
 .control
 ac lin 1 1meg 1meg
-let csc_ac = abs(imag(i(vcsc)))/(2*pi*1e6)
-let cpw_ac = abs(imag(i(vcpw)))/(2*pi*1e6)
+let csc_ac = (abs(imag(i(vcsc2))) - abs(imag(i(vcsc))))/(2*pi*1e6)
+let cpw_ac = (abs(imag(i(vcpw2))) - abs(imag(i(vcpw))))/(2*pi*1e6)
 let iref_ac = csc_ac*supply/5*xo_f4k
 set csc_value = $&csc_ac
 set cpw_value = $&cpw_ac
 set iref_value = $&iref_ac
 alter ibp dc = $iref_value
-tran 1n 247u 0 1n
+* 100 ns maximum step as in timing_mc, the clock and pulse edges set their own steps
+tran 1n 247u 0 100n
 let csc = $csc_value
 let cpw_mim = $cpw_value
 let iref = $iref_value
