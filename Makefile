@@ -12,7 +12,7 @@ XO_SCHEMATICS = xo_iref xo_slicer xo_pulsegen xo_driver
 # xo32k cells written as RTL, mapped to the kit's standard cells by Yosys
 XO_RTL = xo_divider
 
-.PHONY: all layouts params netlists unit rings tubs signoff signoff-xo32k crossings xo32k-crossings xo32k-mc-cold study pending test clean
+.PHONY: all layouts params netlists images unit rings tubs signoff signoff-xo32k crossings xo32k-crossings xo32k-mc-cold study pending test clean
 
 all: layouts netlists
 
@@ -51,6 +51,12 @@ signoff-xo32k: netlists
 crossings:
 	signoff sim signoff/crossings.toml mirror_n mirror_p mirror_hvn mirror_hvp cc_pair -j 2 --samples 0 --out $(BUILD)/crossings \
 	  --corner ss_cold_low,ff_hot_low,sf_cold_low,sf_hot_high,fs_cold_low,fs_hot_high,ff_cold_high,ss_hot_low
+
+# Schematic images for doc/xo32k.rst, exported by xschem (outside CI)
+images:
+	for cell in $(XO_SCHEMATICS); do \
+	  xschem --rcfile xo32k/xschemrc -q -x --svg --plotfile doc/images/$$cell.svg xo32k/$$cell.sch || exit 1; \
+	done
 
 # Study outside CI: timing_mc without mismatch at the crossing corners, on the schematic netlists
 xo32k-crossings: netlists

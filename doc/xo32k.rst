@@ -10,9 +10,12 @@ pulse generator and the all-NMOS driver clamp the pins to VDDL and VSS, and a
 switched-capacitor reference biases the timing so that VDD cancels. The Pierce stage only
 starts the crystal.
 
-Only xo_iref is built, as a schematic. What else exists is the crystal model in
-xo32k/sizing.py, and the rules below, which the design review (doc/design_review.rst) set for each part. A part
-is not finished until it meets them, and until then each rule stands on signoff/pending.
+The timing path exists as schematics: xo_iref, xo_slicer, xo_divider, xo_pulsegen and
+xo_driver. The oscillator is designed schematic first, so signoff/xo32k.toml lists these
+cells with no layout, and signoff holds the rows to their schematic netlists. The Pierce
+stage, the top cell and every layout are not built yet. The timing path does not meet its
+rows yet. Where it misses, the sections below give the figures and the reason, and each
+miss stands on signoff/pending.
 
 Crystal and injection
 ---------------------
@@ -65,6 +68,44 @@ The slicer compares v(XI) - v(XO) with zero, so it sees every crossing late by
 asin((VDDL - A) / A) / ω. Note that (VDDL - A) / A = 2π ω Rm (C0 + CL), which means the
 shift follows the crystal and its load and does not depend on VDDL or VDD.
 
+Sizing
+------
+
+xo32k/sizing.py reads the crystal from xo32k/crystal.toml and writes xo32k/params.spice, the
+one parameter file that the schematics and benches include (``make params``). A test fails
+when the committed file differs from what the code writes.
+
+The reference current is IREF = CSC VDD/5 f4k, 199 pA at 0.9 V with CSC = 270 fF. The
+sizing code runs ngspice DC on the devices that switch, hold or steer a pA current, at
+ff_hot, tt and ss_cold (xo32k/leakage.py), and refuses the design when one of them leaks
+more than a tenth of its current at any of the three, with the cap corner and the supply
+of that corner applied to IREF. The least margin is the VCAP switch at ff_hot (4.9 pA),
+5.9 times under its limit. lv gate current is swept the same way, and
+tests/test_xo_netlists.py fails any lv gate on a ladder tap in the built netlists.
+
+The ramp and pulse capacitors follow from the same ratio, so VDD and the MIM corner cancel:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value
+     - Formula
+     - Result
+   * - Ramp time
+     - T/4, less the crossing shift of the valley DC (1.04 us), half the width and the
+       comparators' delay estimate
+     - 5.94 us
+   * - CRAMP
+     - ramp time x k_s CSC f4k / m, less 3 fF of parasitic (k_s = 8, m = 3)
+     - 14.5 fF (3.06 um a side)
+   * - CPW
+     - 1 us x k_p CSC f4k / m, less 3 fF of parasitic (k_p = 40)
+     - 11.8 fF (2.75 um a side)
+
+The comparators' delay estimate is 0.15 us. The slicer as built takes 4.3 us at tt, far
+more than a ramp can be shortened by, so the sizing keeps the estimate and the miss is the
+slicer's (see below).
+
 xo_slicer
 ---------
 
@@ -75,6 +116,11 @@ CLK32K latch. The ramp current never passes through the input pair, so the ramps
 VDD less two saturation voltages at every corner. The schematic is drawn by
 ``python3 -m xo32k.slicer_drawing``, which writes xo32k/xo_slicer.sch and xo_slicer.sym from
 one device list, so edit the list rather than the schematic.
+
+.. figure:: images/xo_slicer.svg
+   :width: 100%
+
+   Schematic of xo_slicer, exported by xschem from xo32k/xo_slicer.sch (``make images``).
 
 .. list-table::
    :header-rows: 1
@@ -424,6 +470,11 @@ xo_pulsegen
 The pulse generator is drawn by ``python3 -m xo32k.draw_pulsegen``, which writes
 xo32k/xo_pulsegen.sch and its symbol. Its ports are:
 
+.. figure:: images/xo_pulsegen.svg
+   :width: 100%
+
+   Schematic of xo_pulsegen, exported by xschem from xo32k/xo_pulsegen.sch (``make images``).
+
 .. list-table::
    :header-rows: 1
    :widths: 14 14 72
@@ -567,6 +618,11 @@ PV (GV high) MU2 ties XO to VDDL and MD1 ties XI to VSS. Between pulses the gate
 so the pull-ups MU1 and MU2 see a negative gate-source voltage whenever the pins are above
 VSS.
 
+.. figure:: images/xo_driver.svg
+   :width: 100%
+
+   Schematic of xo_driver, exported by xschem from xo32k/xo_driver.sch (``make images``).
+
 .. list-table::
    :header-rows: 1
    :widths: 14 14 72
@@ -602,6 +658,11 @@ The reference makes IREF = CSC VDD/5 f4k from a switched capacitor, so the slice
 the pulse width, which both charge a MIM capacitor to a tap of the same ladder, depend on
 capacitor ratios only. The schematic is ``xo32k/xo_iref.sch``, and every node that holds
 state has a fixed name there.
+
+.. figure:: images/xo_iref.svg
+   :width: 100%
+
+   Schematic of xo_iref, exported by xschem from xo32k/xo_iref.sch (``make images``).
 
 Five equal hv PMOS diodes (120/2 um, bulk on source) from VDD to VSS set the taps. VREF is one
 device up and drives only the gate of A1, with 0.5 pF of MIM (CREF) against the kick of that

@@ -12,10 +12,11 @@
 * The bench clock ends low, its last edge 10 us before the crystal starts, as CLK4K falls at the start of INJ
 .param phase={tsettle-10u-period/2-floor((tsettle-10u-period/2)/period)*period}
 
-* The reference starts from its operating point with START high, as in its own bench. The slicer and the pulse
-* generator power up in the first 10 us, so that their latches never enter an operating point.
+* The reference and the slicer start from the operating point with START high, and the pulse generator powers
+* up in the first 10 us. Powering the slicer up from zero made ngspice stop on the ladder taps, and with the
+* pulse generator in it the operating point failed.
 vdd vdd 0 {vdd}
-vcells cells 0 pwl(0 0 10u {vdd})
+vpulse pulse 0 pwl(0 0 10u {vdd})
 * The divider powers up under reset just before the crystal starts, once the tolerances are tight enough for
 * its flip-flops
 vdigital digital 0 pwl(0 0 {tsettle-20u} 0 {tsettle-10u} {vdd})
@@ -32,12 +33,12 @@ vhaltn haltn 0 pwl(0 1 {release} 1 {release+10n} 0)
 bstart start 0 v=v(vdd)*v(startn)
 bclock clock4k 0 v=v(vdd)*v(bench)*v(stop)
 brstb rstb 0 v=v(digital)*v(rstbn)
-bhalt halt 0 v=v(cells)*v(haltn)
+bhalt halt 0 v=v(pulse)*v(haltn)
 
 xref vdd vss start clock4k vtap ibs ibt ibp xo_iref
-xslicer cells vss xi xo vtap ibs ibt clk32k xo_slicer
+xslicer vdd vss xi xo vtap ibs ibt clk32k xo_slicer
 xdivider digital vss clk32k rstb clk4k inj xo_divider
-xpulse cells vss clk32k inj halt ibp vtap gp gv xo_pulsegen
+xpulse pulse vss clk32k inj halt ibp vtap gp gv xo_pulsegen
 xdriver xi xo vddl vss gp gv xo_driver
 
 * Crystal, with the part of the load that is not the pads across the pins. The motional branch sits behind an
@@ -74,22 +75,30 @@ vtick tick 0 pulse(0 1 {tsettle} 1n 1n 48n 100n)
 rtick tick 0 1meg
 
 * The reference's ladder carries femtoamperes at ss_cold, more than the default gmin would
-.options gmin=1e-15 cshunt=1e-15 rshunt=1e14 xmu=0.3
+.options noopiter gmin=1e-15 cshunt=1e-15 rshunt=1e14 xmu=0.3
+
+* The slicer's latches start in the state that a valley trip leaves
+.nodeset v(xslicer.dec)=0 v(xslicer.decb)={vdd} v(xslicer.armu)={vdd} v(xslicer.armd)=0 v(xslicer.up)=0
+.nodeset v(xslicer.dn)=0 v(xslicer.tp)=0 v(xslicer.tn)={vdd} v(xslicer.clk)=0 v(xslicer.clkb)={vdd}
+.nodeset v(xslicer.enp)=0 v(xslicer.enn)=0 v(xslicer.xu)={vdd} v(xslicer.xd)={vdd} v(xslicer.xp)={vdd}
+.nodeset v(xslicer.xn)=0 v(xslicer.rp)=0 v(xslicer.rn)=0 v(xslicer.k)={vdd} v(xslicer.gp)={vdd}
+.nodeset v(xslicer.gn)={vdd} v(xslicer.enpb)={vdd} v(xslicer.ennb)={vdd}
 .csparam tighten={tsettle-30u}
-.csparam start={tsettle}
-.csparam tend={tsettle+57u}
+.csparam tend={tsettle+70u}
 
 .control
 * The settle runs at the default tolerances. The divider's flip-flops lose their state at those, so they are
-* tightened before it powers up, and the slicer's trips need Gear.
+* tightened before it powers up. The slicer's trips need Gear, and ngspice stopped on the tap at the first
+* trip until gmin and rshunt were raised; the taps' 0.5 pF hold them within microvolts for the 70 us left.
 stop when time > $&tighten
 tran 10u $&tend 0 10u
-option reltol=1e-4 chgtol=1e-17 method=gear trtol=1
+option reltol=1e-4 chgtol=1e-17 method=gear gmin=1e-12 rshunt=1e12
 delete all
 resume
 
-meas tran peak when i(lm)=0 rise=2 from=$&start
-meas tran valley when i(lm)=0 fall=2 from=$&start
+* measurement
+meas tran peak when i(lm)=0 rise=2
+meas tran valley when i(lm)=0 fall=2
 meas tran pp_on when v(gp)=v(half) rise=1
 meas tran pp_off when v(gp)=v(half) fall=1
 meas tran pv_on when v(gv)=v(half) rise=1
