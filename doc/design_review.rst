@@ -120,10 +120,8 @@ ideal-switch models of the crystal. Those decks are not kept in the repository.
 Second review
 -------------
 
-The second review worked four cases through the fixed architecture. All four held, and
-all four fall on parts that are not built yet. Each one therefore sets a rule in the
-description of its part in doc/xo32k.rst, and stands on signoff/pending under the keys given
-here until the part meets it.
+The second review worked four cases through the fixed architecture. All four held. Each one
+set a rule in the description of its part in doc/xo32k.rst.
 
 .. list-table::
    :header-rows: 1
@@ -144,9 +142,10 @@ here until the part meets it.
      - xo_tran, xo_pull and timing_mc start with the valley pulse's DC on the pins and on Cm,
        or measure the second injection. The nominal slicer delay is shortened by the shift,
        and its spread over load and ESR is taken from the 0.6 us PVT share.
-     - Not built yet. Listed as cells:xo_slicer:valley_dc,
-       study:timing_budget:valley_dc_spread, and with this reason on xo32k:spec:pulse_centre,
-       pulse_centre_ends, amplitude, frequency_pull and centre_mismatch.
+     - xo32k/sizing.py shortens the ramp by the shift (tests/test_sizing_circuit.py), and
+       timing_mc starts with the valley DC on the pins and on Cm. The spread over load and
+       ESR is listed as study:timing_budget:valley_dc_spread, and xo_tran and xo_pull are
+       not built yet.
    * - DR12
      - major
      - One ramp against one tap cannot delay both crossings equally. For m = 3 it runs rail
@@ -155,9 +154,9 @@ here until the part meets it.
        late. Each bench prints one offset, so a bench that measures PP alone passes.
      - The slicer has two matched ramps, each held at VSS and released by its own crossing,
        against the same tap. Every bench prints the worse of PP and PV for offset and width.
-     - Not built yet. Listed as cells:xo_slicer:two_ramps, and with this reason on
-       xo32k:spec:pulse_centre, pulse_width, pulse_centre_ends, pulse_width_ends,
-       centre_mismatch and width_mismatch.
+     - xo_slicer has the two ramps, and timing_mc prints the worse of PP and PV
+       (tests/test_timing_mc.py checks the choice in both orders). xo_tran and xo_pull are
+       not built yet.
    * - DR13
      - major
      - xo_handoff starts with the reference settled and stops once IREF is within 5 %, which
@@ -168,8 +167,8 @@ here until the part meets it.
      - xo_handoff starts from zero reference current with START high, runs a fixed time past
        the removal of the start-up current, and prints the IREF error only if both pulses
        occur in every injection after START falls.
-     - Not built yet. Listed with this reason on xo32k:spec:handoff, and as
-       cells:xo_iref:startup_count for the count that fixes the run time.
+     - xo_iref holds the start-up current for two CLK4K edges after START falls. xo_handoff
+       is not built yet and is listed with this reason on xo32k:spec:handoff.
    * - DR14
      - major
      - No row holds the 0.6 us PVT share, so a corner can use the whole budget before
@@ -180,9 +179,9 @@ here until the part meets it.
        every corner and supply end to the planned shares, the centre within ±0.6 us and the
        width within 0.85 to 1.13 us. The top is 1.13 us rather than 1.15 us because a 5 %
        relative sigma on 1.15 us reaches 1.32 us.
-     - Not built yet. Listed as study:timing_shares:pulse_centre_pvt,
-       pulse_centre_ends_pvt, pulse_width_pvt and pulse_width_ends_pvt until the rows enter
-       signoff/xo32k.toml with xo_tran and xo_pull.
+     - The own rows timing_centre_pvt and timing_width_pvt hold timing_mc to the shares at
+       the three corners. The same rows on xo_tran and xo_pull wait for those benches
+       (study:timing_shares:block_rows).
 
 How the second review's cases were worked
 -----------------------------------------
@@ -236,8 +235,8 @@ simulated in it.
      - The slicer is split. An lv PMOS crossing comparator decides each crossing, and its
        decision steers a cascoded hv PMOS source of k_s IREF from VDD onto one of two ramps.
        The Pierce stage is biased below 0.4 V at ss_cold, inside the lv pair's range.
-     - The xo_slicer bench toggles CLK32K at both common modes (75 mV and 350 mV) at tt,
-       ss_cold and ff_hot with the real tap. timing_mc runs the slicer on the crystal.
+     - The xo_slicer bench toggles CLK32K once each way per period at both common modes
+       (75 mV and 350 mV) at tt, ss_cold and ff_hot, with the tap at m VDD/5.
    * - DR16
      - major
      - The pair did not switch fully (an effective n UT of 25 to 45 mV), so the ramp current
@@ -246,6 +245,8 @@ simulated in it.
      - Covered by DR15, because the ramp current no longer passes through the pair. The
        sizing code takes the comparators' delay from the slicer bench.
      - The own rows timing_centre_pvt and timing_width_pvt on timing_mc at the three corners.
+       Both miss: the slicer's comparators take 3.3 to 7.1 us (listed as
+       cells:xo_slicer:delay).
    * - DR17
      - major
      - The Monte Carlo runs at tt, but a current-ratio sigma in weak inversion scales with
@@ -255,7 +256,8 @@ simulated in it.
      - Own rows at tt hold the centre sigma to 0.107 us and the width sigma to 4.1 %. One
        30-sample run at ss_cold outside CI confirms the factor.
      - The own rows timing_centre_sigma and timing_width_sigma (30 samples at tt), and
-       ``make xo32k-mc-cold`` outside CI.
+       ``make xo32k-mc-cold`` outside CI. Neither has a figure yet, because timing_mc gives
+       none while the slicer misses.
    * - DR18
      - minor
      - The leakage rule was applied at ff_hot only. From ff_hot to ss_cold a ladder diode's
@@ -274,7 +276,8 @@ simulated in it.
        gate to 0.88 to 0.98 V, above what a pair drain reaches.
      - A1 and A2 use input pairs of W/L 10 or more, and A1 has a second stage, counted in the
        reference's current.
-     - The xo_iref bench at tt, ss_cold and ff_hot, which compares IREF with CSC VDD/5 f4k.
+     - The xo_iref bench at tt, ss_cold and ff_hot compares IREF with CSC VDD/5 f4k:
+       205.3, 197.3 and 252.8 pA against 199.0, 194.6 and 238.8 pA by hand.
 
 Cases that held in that review: an hv diode plus one device fits in 0.8 V at ss_cold
 (0.623 V plus 64 to 86 mV), CSC settles onto VREG through a 0.6 um x 0.45 um hv NMOS switch

@@ -80,7 +80,7 @@ sizing code runs ngspice DC on the devices that switch, hold or steer a pA curre
 ff_hot, tt and ss_cold (xo32k/leakage.py), and refuses the design when one of them leaks
 more than a tenth of its current at any of the three, with the cap corner and the supply
 of that corner applied to IREF. The least margin is the VCAP switch at ff_hot (4.9 pA),
-5.9 times under its limit. lv gate current is swept the same way, and
+4.8 times under its limit. lv gate current is swept the same way, and
 tests/test_xo_netlists.py fails any lv gate on a ladder tap in the built netlists.
 
 The ramp and pulse capacitors follow from the same ratio, so VDD and the MIM corner cancel:
@@ -925,14 +925,73 @@ peak, the zero crossing of the motional current.
      - iref_error_pct, only if both pulses occur in every injection after START falls.
        Otherwise nothing is printed and the row fails.
    * - timing_mc
-     - xo_iref, xo_slicer and xo_pulsegen together at tt, 30 fixed seeds. The slicer is
-       driven by a waveform that carries the DC each clamp leaves.
-     - centre_us and width_us, each the worse of PP and PV in its sample
+     - xo_iref, xo_slicer, xo_divider, xo_pulsegen and xo_driver on the crystal model. The
+       block settles with the crystal at rest for 20 ms, then the crystal starts with the
+       valley DC on the pins and on Cm, runs one free cycle and one injection. Three corners
+       without mismatch and 30 fixed seeds at tt.
+     - centre_us and width_us, each the worse of PP and PV in its run
 
 xo_handoff must not stop on its own pass condition. The crystal rings on for tens of
 milliseconds after injection stops (48 ms from 124 to 100 mV with no injection at all), so
 CLK4K and IREF look fine long after a reference has collapsed or the pulse generator has
 stayed off.
+
+timing_mc
+---------
+
+timing_mc runs the whole timing path on the crystal model in one transient. The block
+powers up with START high and the crystal at rest, its pins held at the valley DC by bench
+switches and Cm tied across them, so that the reference and every bias node settle. START
+falls at 1 ms, and the start-up current goes off two CLK4K edges later. At 20 ms the
+crystal starts at a rising zero crossing of its AC part. Until then Lm carries the motional
+current in a loop of its own, and it joins the crystal 1 ns before that loop's current
+falls to zero. The motional branch sits behind an ideal 1:100 transformer with its
+impedance scaled by 1e-4, because ``cshunt`` (which xo_iref needs) puts 1 fF on every node,
+and the nodes inside the real branch (3 fF, 7.9 kH) would feel it. In a run without that
+transformer the crystal rang at 25 kHz.
+
+The first crystal cycle is free, so that the slicer and the divider find their states. The
+divider is held in reset and the pulse generator halted until 0.95 of a cycle, and the
+injection follows in the second cycle. CLK4K has no edge in the cycles the run covers, so
+the reference keeps the bench clock, stopped low. The bench prints centre_us and width_us,
+the worse of PP and PV, with the peak taken where the motional current crosses zero.
+
+Settle and timing run at different tolerances. The settle runs at the defaults, with
+gmin at 1e-15 because the ladder carries femtoamperes at ss_cold. 30 us before the crystal
+starts, the run stops, tightens reltol to 1e-4 (the divider's flip-flops lose their state
+at the default) and raises gmin to 1e-12 (ngspice stopped on the tap at the slicer's first
+trip), and resumes with Gear. The divider powers up under reset in that stretch. The taps'
+0.5 pF hold them within microvolts against the raised gmin for the 70 us left.
+
+Results
+^^^^^^^
+
+``signoff run signoff/xo32k.toml`` (schematic netlists) gives no figure yet:
+
+- At tt the slicer puts CLK32K 7.8 us after the crossing comparator's decision, and the
+  decision itself comes about 3.5 us after the crossing. PP starts 42.93 us into the run, 5.39 us
+  after the crystal peak, and is 1.15 us wide. The clamp at that point leaves a DC of about
+  +95 mV, so the next valley barely crosses zero, the slicer sees no falling crossing and no
+  PV follows. The bench prints nothing and the rows fail.
+- At ss_cold ngspice stops with "time step too small" 1.8 ms into the settle, and at ff_hot
+  the operating point fails.
+- Of the 30 samples at tt, 25 stop with "time step too small", most of them on the ladder
+  node LAD4 of xo_iref while the pulse generator powers up, and 2 fail their operating
+  point. The 3 that run through give no PV, or neither pulse.
+
+The injection below is the tt run.
+
+.. figure:: images/injection.svg
+   :width: 100%
+
+   CLK32K, the peak ramp RP and the valley ramp RN against VTAP, and the driver gates GP and
+   GV through the injection of the tt run of ``signoff run signoff/xo32k.toml``
+   (``python3 -m xo32k.plot_injection``).
+
+.. figure:: images/pins.svg
+   :width: 100%
+
+   v(XI), v(XO) and v(XI) - v(XO) in the same run.
 
 Timing rows
 -----------
@@ -996,4 +1055,7 @@ specification as it is.
 
 The upper width bound is 1.13 us rather than 1.15 us because the width sigma is relative.
 A width of 1.15 us with a 5 % sigma reaches 1.32 us at three sigma, while 1.13 us reaches
-1.30 us. The own rows enter signoff/xo32k.toml together with xo_tran and xo_pull.
+1.30 us. signoff/xo32k.toml holds the same shares on timing_mc as our rows timing_centre_pvt and
+timing_width_pvt at the three corners, and the mismatch shares of DR17 as
+timing_centre_sigma (at most 0.107 us) and timing_width_sigma (at most 4.1 %) over 30
+samples at tt. The rows on xo_tran and xo_pull enter with those benches.

@@ -161,3 +161,19 @@ def test_committed_parameters_are_current(tmp_path):
     sizing.write_parameters(written)
     committed = pathlib.Path(sizing.__file__).parent / "params.spice"
     assert written.read_text() == committed.read_text(), "run make params and commit xo32k/params.spice"
+
+
+def test_cap_factors_follow_the_kit_and_the_locked_corners():
+    import re
+    import tomllib
+
+    from alrik.kit import ngspice_folder
+
+    text = (ngspice_folder() / "models/cornerCAP.lib").read_text()
+    factors = {"typ": 1.0}
+    for name in ("bcs", "wcs"):
+        section = re.search(rf"\.LIB cap_{name}\n\.param cap_carea = ([0-9.]+)\*1\.5E-15", text)
+        factors[name] = float(section.group(1))
+    limits = tomllib.loads((pathlib.Path(__file__).parents[1] / "signoff/xo32k.limits.toml").read_text())
+    for corner in limits["corner"]:
+        assert sizing.CAP_FACTOR[corner["name"]] == factors[corner.get("cap", "typ")], corner["name"]

@@ -128,8 +128,8 @@ class SizingError(ValueError):
     pass
 
 
-# Cap corners of the locked specification, as factors on cap_cmim
-CAP_FACTOR = {"tt": 1.0, "ss_cold": 0.9, "ff_hot": 1.1}
+# Cap corners of the locked specification, as factors on cap_cmim (wcs is the larger)
+CAP_FACTOR = {"tt": 1.0, "ss_cold": 1.1, "ff_hot": 0.9}
 VDD = {"tt": 0.9, "ss_cold": 0.8, "ff_hot": 1.2}
 
 # Devices that switch, hold or steer a pA current, with the share of IREF that they must stay ten times under

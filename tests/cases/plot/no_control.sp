@@ -1,0 +1,3 @@
+* a deck without control
+r1 a 0 1k
+.end
