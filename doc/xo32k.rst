@@ -566,8 +566,8 @@ all three corners run to the end.
      - 3.67, 1.58
      - 2.10, 0.42
      - 120, 116
-   * - CPW node less the MIM
-     - 9.0 fF
+   * - CPW node less the MIM (tt after the fix below; ss_cold and ff_hot before it)
+     - 8.0 fF
      - 7.6 fF
      - 10.6 fF
    * - comparator delay, CPW at VTAP to GP at VDD/2
@@ -580,11 +580,16 @@ at ff_hot. The current between pulses at ff_hot is standard-cell leakage. One of
 used here (and2, nor2, or2, inv, dfrbp) draws 34.5 nA at ff, 1.2 V and 85 C in an operating
 point, and the cell holds thirteen of them.
 
-The hand figure m (CPW + 3 fF) / (kp CSC f4k) is 1.003 us at tt, and the run gives 1.205 us.
+The bench measures each MIM as the difference of two in parallel and one. It first drew the
+two as one instance with m=2, which ngspice does not pass into the kit's cap_cmim, and read
+9.0 fF on the CPW node at tt. With the two drawn as two instances the same tt run reads
+8.0 fF, a width of 1.199 us and a hand width of 1.067 us (``signoff sim signoff/xo32k.toml
+xo_pulsegen --schematic --corner tt``). ss_cold and ff_hot in the table are from before that
+fix. The hand figure m (CPW + 3 fF) / (kp CSC f4k) is 1.003 us at tt, and the run gives 1.205 us.
 The difference is the comparator, 307 ns, less the head start that CPW gets from KD. KD sits
 at VDD between pulses and shares its charge with CPW when MSK closes, so CPW starts well above
 VSS. A probe on the ff_hot deck of the
-signoff run made just before MXDR was added showed CPW at 0.36 V 35 ns after PP started. The CPW node also carries 9 fF more than the MIM instead of 3 fF. The
+signoff run made just before MXDR was added showed CPW at 0.36 V 35 ns after PP started. The CPW node also carries 8 fF more than the MIM instead of 3 fF. The
 comparator delay is the larger problem. It moves from 212 to 589 ns over the corners,
 because at ss_cold VTAP (0.48 V) leaves the tail device no headroom and the pair runs on what
 its gates allow. A wider pair does not help, because the gate-drain capacitance of M2 then

@@ -30,11 +30,13 @@ ibp ibp 0 200p
 vcsc ref_csc 0 dc 0 ac 1
 xcsc ref_csc 0 cap_cmim w={xo_csc_side} l={xo_csc_side} m=1
 vcsc2 ref_csc2 0 dc 0 ac 1
-xcsc2 ref_csc2 0 cap_cmim w={xo_csc_side} l={xo_csc_side} m=2
+xcsc2a ref_csc2 0 cap_cmim w={xo_csc_side} l={xo_csc_side} m=1
+xcsc2b ref_csc2 0 cap_cmim w={xo_csc_side} l={xo_csc_side} m=1
 vcpw ref_cpw 0 dc 0 ac 1
 xcpw ref_cpw 0 cap_cmim w={xo_cpw_side} l={xo_cpw_side} m=1
 vcpw2 ref_cpw2 0 dc 0 ac 1
-xcpw2 ref_cpw2 0 cap_cmim w={xo_cpw_side} l={xo_cpw_side} m=2
+xcpw2a ref_cpw2 0 cap_cmim w={xo_cpw_side} l={xo_cpw_side} m=1
+xcpw2b ref_cpw2 0 cap_cmim w={xo_cpw_side} l={xo_cpw_side} m=1
 
 xdut vdd 0 clk32k inj start ibp vtap gp gv xo_pulsegen
 xdrv xi xo vddl 0 gp gv xo_driver
