@@ -581,9 +581,8 @@ used here (and2, nor2, or2, inv, dfrbp) draws 34.5 nA at ff, 1.2 V and 85 C in a
 point, and the cell holds thirteen of them.
 
 The bench measures each MIM as the difference of two in parallel and one. It first drew the
-two as one instance with m=2, which ngspice does not pass into the kit's cap_cmim, and read
-9.0 fF on the CPW node at tt. With the two drawn as two instances the same tt run reads
-8.0 fF, a width of 1.199 us and a hand width of 1.067 us (``signoff sim signoff/xo32k.toml
+two as one instance with m=2 and read 9.0 fF on the CPW node at tt. With the two drawn as two
+instances, as we do everywhere else, the same tt run reads 8.0 fF, a width of 1.199 us and a hand width of 1.067 us (``signoff sim signoff/xo32k.toml
 xo_pulsegen --schematic --corner tt``). ss_cold and ff_hot in the table are from before that
 fix. The hand figure m (CPW + 3 fF) / (kp CSC f4k) is 1.003 us at tt, and the run gives 1.205 us.
 The difference is the comparator, 307 ns, less the head start that CPW gets from KD. KD sits
