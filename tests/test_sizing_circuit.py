@@ -121,11 +121,27 @@ def test_garbled_leakage_fails(value):
         sizing.check_leakage(TIMING, CRYSTAL, _leakages(tt__vcap_switch=value))
 
 
-def test_pick_csc_keeps_the_reference_in_its_share():
-    # 1.5 nA over 7 branches is 214 pA, which needs 290.7 fF at 0.18 V and 4096 Hz
-    assert sizing.pick_csc(CRYSTAL, 1.5e-9, 7) == pytest.approx(290e-15)
-    with pytest.raises(SizingError):
-        sizing.pick_csc(CRYSTAL, 1.5e-9, 0)
+def test_least_csc_against_a_hand_calculation():
+    # 20 pA from the VCAP switch at ff_hot: 10 x 20 pA = 0.9 x CSC x 1.2 V / 5 x 4096 Hz, so CSC = 226 fF
+    table = _leakages(ff_hot__vcap_switch=20e-12)
+    assert sizing.least_csc(TIMING, CRYSTAL, table) == pytest.approx(10 * 20e-12 / (0.9 * 1.2 / 5 * 4096), rel=1e-9)
+
+
+def test_least_csc_takes_the_worse_corner_in_both_orders():
+    first = _leakages(tt__vcap_switch=10e-12, ff_hot__vcap_switch=20e-12)
+    second = _leakages(tt__vcap_switch=20e-12, ff_hot__vcap_switch=10e-12)
+    tt_unit, ff_unit = 0.9 / 5 * 4096, 0.9 * 1.2 / 5 * 4096
+    assert sizing.least_csc(TIMING, CRYSTAL, first) == pytest.approx(10 * 20e-12 / ff_unit, rel=1e-9)
+    assert sizing.least_csc(TIMING, CRYSTAL, second) == pytest.approx(10 * 20e-12 / tt_unit, rel=1e-9)
+
+
+def test_design_raises_csc_when_the_leakage_asks_for_more():
+    crystal, timing, _ = sizing.design(leakages=_leakages())
+    assert timing.csc == TIMING.csc
+    table = _leakages(ff_hot__vcap_switch=40e-12)
+    crystal, timing, (margin, device, corner) = sizing.design(leakages=table)
+    assert timing.csc == pytest.approx(10 * 40e-12 / (0.9 * 1.2 / 5 * 4096), rel=1e-9)
+    assert (device, corner) == ("vcap_switch", "ff_hot") and margin == pytest.approx(1.0)
 
 
 # The sweep itself, against the spot runs in the plan's Leakage rule (Vgs = 0, Vds = 1.2 V, ff, 85 C, per um)

@@ -173,14 +173,15 @@ def check_leakage(timing, crystal, leakages, devices=PA_DEVICES):
     return worst
 
 
-def pick_csc(crystal, budget, branches, step=10e-15):
-    """The largest CSC, in steps, whose IREF at tt keeps the reference's branches inside its power share."""
-    _positive("budget", budget)
-    if not isinstance(branches, int) or branches < 1:
-        raise SizingError(f"branches = {branches!r} must be a whole number of at least 1")
-    iref = budget / branches
-    csc = iref * LADDER / (VDD["tt"] * clock4k(crystal))
-    return math.floor(csc / step + 1e-9) * step
+def least_csc(timing, crystal, leakages, devices=PA_DEVICES):
+    """The smallest CSC at which every device leaks exactly a tenth of its current at its worst corner."""
+    least = 0.0
+    for corner, found in leakages.items():
+        unit = CAP_FACTOR[corner] * VDD[corner] / LADDER * clock4k(crystal)
+        for device in devices:
+            share = share_current(timing, device.share, 1.0)
+            least = max(least, RULE * found[device.name] / (share * unit))
+    return least
 
 
 @dataclasses.dataclass(frozen=True)
@@ -283,7 +284,11 @@ def design(crystal_path=CRYSTAL, leakages=None):
     crystal = Crystal.read(crystal_path)
     if leakages is None:
         leakages = sweep(PA_DEVICES)
+    # The plan starts from 270 fF (199 pA at 0.9 V); the leakage may only ask for more
     timing = Timing()
+    least = least_csc(timing, crystal, leakages)
+    if least > timing.csc:
+        timing = dataclasses.replace(timing, csc=least)
     margin, device, corner = check_leakage(timing, crystal, leakages)
     return crystal, timing, (margin, device, corner)
 
