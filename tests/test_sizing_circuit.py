@@ -140,8 +140,8 @@ def test_design_raises_csc_when_the_leakage_asks_for_more():
     assert timing.csc == TIMING.csc
     table = _leakages(ff_hot__vcap_switch=40e-12)
     crystal, timing, (margin, device, corner) = sizing.design(leakages=table)
-    assert timing.csc == pytest.approx(10 * 40e-12 / (0.9 * 1.2 / 5 * 4096), rel=1e-9)
-    assert (device, corner) == ("vcap_switch", "ff_hot") and margin == pytest.approx(1.0)
+    assert timing.csc == pytest.approx(10 * 40e-12 / (0.9 * 1.2 / 5 * 4096), rel=1e-4)
+    assert (device, corner) == ("vcap_switch", "ff_hot") and margin == pytest.approx(1.0, rel=1e-4)
 
 
 # The sweep itself, against the spot runs in the plan's Leakage rule (Vgs = 0, Vds = 1.2 V, ff, 85 C, per um)

@@ -288,7 +288,7 @@ def design(crystal_path=CRYSTAL, leakages=None):
     timing = Timing()
     least = least_csc(timing, crystal, leakages)
     if least > timing.csc:
-        timing = dataclasses.replace(timing, csc=least)
+        timing = dataclasses.replace(timing, csc=math.ceil(least / 1e-17) * 1e-17)
     margin, device, corner = check_leakage(timing, crystal, leakages)
     return crystal, timing, (margin, device, corner)
 
