@@ -77,11 +77,11 @@ when the committed file differs from what the code writes.
 
 The reference current is IREF = CSC VDD/5 f4k, 199 pA at 0.9 V with CSC = 270 fF. The
 sizing code runs ngspice DC on the devices that switch, hold or steer a pA current, at
-ff_hot, tt and ss_cold (xo32k/leakage.py), and refuses the design when one of them leaks
-more than a tenth of its current at any of the three, with the cap corner and the supply
-of that corner applied to IREF. CSC is the larger of the plan's 270 fF and the least that
+ff_hot, tt and ss_cold (xo32k/leakage.py). Every one of them must leak less than a tenth
+of its current at each of the three, with the cap corner and the supply of that corner
+applied to IREF, and the check refuses a design that breaks this. CSC is the larger of the plan's 270 fF and the least that
 the rule allows, which is 55.8 fF, set by the VCAP switch at ff_hot (4.9 pA). At 270 fF that
-switch is 4.8 times under its limit. lv gate current is swept the same way, and
+switch is 4.8 times under its limit. lv gate current can be swept the same way, and
 tests/test_xo_netlists.py fails any lv gate on a ladder tap in the built netlists.
 
 The ramp and pulse capacitors follow from the same ratio, so VDD and the MIM corner cancel:
