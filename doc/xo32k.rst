@@ -80,8 +80,10 @@ sizing code runs ngspice DC on the devices that switch, hold or steer a pA curre
 ff_hot, tt and ss_cold (xo32k/leakage.py). Every one of them must leak less than a tenth
 of its current at each of the three, with the cap corner and the supply of that corner
 applied to IREF, and the check refuses a design that breaks this. CSC is the larger of the plan's 270 fF and the least that
-the rule allows, which is 55.8 fF, set by the VCAP switch at ff_hot (4.9 pA). At 270 fF that
-switch is 4.8 times under its limit. lv gate current can be swept the same way, and
+the rule allows. That least is 173.6 fF, set by the gate current of the slicer's lv second
+pair (MN5 and MN6, 0.3 um by 0.5 um) at ff_hot, 15.4 pA at half VDD. At 270 fF those gates
+are 1.55 times under their limit, and the VCAP switch (4.9 pA at ff_hot) 4.8 times. The
+second pair's drains carry more than IREF, so the figure is on the safe side.
 tests/test_xo_netlists.py fails any lv gate on a ladder tap in the built netlists.
 
 The ramp and pulse capacitors follow from the same ratio, so VDD and the MIM corner cancel:

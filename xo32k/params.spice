@@ -1,5 +1,5 @@
 * xo32k sizing, written by python3 -m xo32k.sizing --write; edit xo32k/sizing.py instead
-* least leakage margin: vcap_switch at ff_hot, 4.84 times under a tenth of its current
+* least leakage margin: slicer_trip_gate at ff_hot, 1.55 times under a tenth of its current
 .param xo_f4k=4096
 .param xo_tap=3
 .param xo_ks=8

@@ -140,6 +140,8 @@ PA_DEVICES = (
     Device("mirror_p", "sg13_hv_pmos", 2.0, 10.0, 1.0, "iref"),
     Device("ramp_reset", "sg13_hv_nmos", 0.6, 0.45, 0.6, "ramp"),
     Device("pulse_reset", "sg13_hv_nmos", 0.6, 0.45, 0.6, "pulse"),
+    # The slicer's second pair (MN5, MN6) is lv, with its gates on the first pair's nA drains
+    Device("slicer_trip_gate", "sg13_lv_nmos", 0.3, 0.5, 0.0, "iref", gate=0.5),
 )
 RULE = 10
 
