@@ -946,9 +946,12 @@ stayed off.
 timing_mc
 ---------
 
-timing_mc runs the whole timing path on the crystal model in one transient. The block
-powers up with START high and the crystal at rest, its pins held at the valley DC by bench
-switches and Cm tied across them, so that the reference and every bias node settle. START
+timing_mc runs the whole timing path on the crystal model in one transient. The reference
+and the slicer start from the operating point with START high. The pulse generator powers
+up in the first 10 us, because ngspice failed the operating point with it in, and the
+divider just before the crystal starts, under the tighter tolerances that its flip-flops
+need. The crystal is at rest, its pins held at the valley DC by bench switches and Cm tied
+across them, while the reference and every bias node settle. START
 falls at 1 ms, and the start-up current goes off two CLK4K edges later. At 20 ms the
 crystal starts at a rising zero crossing of its AC part. Until then Lm carries the motional
 current in a loop of its own, and it joins the crystal 1 ns before that loop's current

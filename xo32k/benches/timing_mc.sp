@@ -70,7 +70,8 @@ stie ma mb before 0 hold
 sjoina la ma after 0 hold
 sjoinb lb mb after 0 hold
 
-* Steps of at most 50 ns once the crystal runs: the trapezoidal rule would otherwise shift its phase
+* Steps of at most 50 ns once the crystal runs. By the trapezoidal rule's (w h)^2 / 12, steps of 1 us would
+* move its phase by about 0.2 us over the run.
 vtick tick 0 pulse(0 1 {tsettle} 1n 1n 48n 100n)
 rtick tick 0 1meg
 
