@@ -5,19 +5,18 @@ import pathlib
 import re
 import sys
 
-from xo32k import sizing
+from xo32k import netcheck, sizing
 
 HERE = pathlib.Path(__file__).resolve().parent
 PARAMS = HERE / "params.spice"
 
 # cap_cmim corners scale the area and the edge coefficient together
-CAP_CORNERS = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
-CORNERS = {"tt": (0.9, "typ"), "ss_cold": (0.8, "wcs"), "ff_hot": (1.2, "bcs")}
+CAP_CORNERS = sizing.CAP_CORNER
+CORNERS = {corner: (sizing.VDD[corner], cap) for corner, cap in sizing.CORNER_CAP.items()}
 SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
-class NetlistError(Exception):
-    pass
+NetlistError = netcheck.NetlistError
 
 
 def number(text):
@@ -51,17 +50,10 @@ def hand_current(vdd, cap="typ", params=None):
 
 
 def _instances(netlist, cell):
-    lines = netlist.splitlines()
-    start = [i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I)]
-    if len(start) != 1:
-        raise NetlistError(f"no single .subckt {cell}")
-    body = []
-    for line in lines[start[0] + 1:]:
-        if re.match(r"\.ends", line, re.I):
-            return body
-        if line[:1].lower() == "x":
-            body.append(line.split())
-    raise NetlistError(f".subckt {cell} has no .ends")
+    cells = netcheck.subcircuits(netlist)
+    if cell not in cells:
+        raise NetlistError(f"no .subckt {cell}")
+    return cells[cell][1]
 
 
 def _ladder(netlist, cell):

@@ -128,8 +128,10 @@ class SizingError(ValueError):
     pass
 
 
-# Cap corners of the locked specification, as factors on cap_cmim (wcs is the larger)
-CAP_FACTOR = {"tt": 1.0, "ss_cold": 1.1, "ff_hot": 0.9}
+# The kit's cap corners as factors on cap_cmim (wcs is the larger), and those of the locked corners
+CAP_CORNER = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+CORNER_CAP = {"tt": "typ", "ss_cold": "wcs", "ff_hot": "bcs"}
+CAP_FACTOR = {corner: CAP_CORNER[cap] for corner, cap in CORNER_CAP.items()}
 VDD = {"tt": 0.9, "ss_cold": 0.8, "ff_hot": 1.2}
 
 # Devices that switch, hold or steer a pA current, with the share of IREF that they must stay ten times under
