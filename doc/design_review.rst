@@ -278,6 +278,12 @@ simulated in it.
        reference's current.
      - The xo_iref bench at tt, ss_cold and ff_hot compares IREF with CSC VDD/5 f4k:
        205.3, 197.3 and 252.8 pA against 199.0, 194.6 and 238.8 pA by hand.
+   * - DR20
+     - minor
+     - START released 1 ms after a supply ramp leaves xo_iref at zero current at tt and
+       ss_cold.
+     - The design notes give the START length from power-on.
+     - Not covered by a bench.
 
 Cases that held in that review: an hv diode plus one device fits in 0.8 V at ss_cold
 (0.623 V plus 64 to 86 mV), CSC settles onto VREG through a 0.6 um x 0.45 um hv NMOS switch
