@@ -715,18 +715,17 @@ Start-up
 Zero current is a stable state, because both amplifiers run on IREF. Two start-up paths break
 it, and neither depends on a ladder tap, because a tap-gated device carries femtoamperes at
 ss_cold and the operating point then has no start. They break it only if START stays high from
-power-on until the ladder taps have settled and the loop regulates (see the START port below).
-A seed of five hv PMOS in series (0.3/200 um each, gates on VSS) feeds A1's tail through the
-switch MSS (0.3/2 um), which is on while DONE is low. The seed is about 0.35 nA at tt, 50 pA
-at ss_cold and 1.7 nA at ff_hot. With VREG below VREF the pair steers it into MX, so MCS pulls
-PG down and M1 turns on. In regulation the pair carries the seed on its VREF side, which holds
-VREG about 60 mV above VREF at tt while the seed is on. The second path sinks VREG through the
-switch MSR (0.3/2 um, gated by STARTUP) and five hv NMOS in series (0.3/200 um, gates on VDD),
-about 1 nA at tt, 0.18 nA at ss_cold and 5.6 nA at ff_hot. It is the load that gives the
-operating point a defined current, because CSC does not load VREG at DC. Both switches sit
-next to the regulated nodes and the long devices keep constant gates, so the start-up edge
-puts only the charge of a small switch into VREG and TAIL1. IBT has a 0.3/40 um sink of its
-own.
+power-on for as long as the START port below gives. A seed of five hv PMOS in series (0.3/200
+um each, gates on VSS) feeds A1's tail through the switch MSS (0.3/2 um), which is on while
+DONE is low. The seed is about 0.35 nA at tt, 50 pA at ss_cold and 1.7 nA at ff_hot. With VREG
+below VREF the pair steers it into MX, so MCS pulls PG down and M1 turns on. In regulation the
+pair carries the seed on its VREF side, which holds VREG about 60 mV above VREF at tt while
+the seed is on. The second path sinks VREG through the switch MSR (0.3/2 um, gated by STARTUP)
+and five hv NMOS in series (0.3/200 um, gates on VDD), about 1 nA at tt, 0.18 nA at ss_cold
+and 5.6 nA at ff_hot. It is the load that gives the operating point a defined current, because
+CSC does not load VREG at DC. Both switches sit next to the regulated nodes and the long
+devices keep constant gates, so the start-up edge puts only the charge of a small switch into
+VREG and TAIL1. IBT has a 0.3/40 um sink of its own.
 
 The start-up current is on while START is high and until the second rising edge of CLK4K
 after START falls, counted by two ``sg13g2_dfrbp_1`` whose clock is gated off once the count
