@@ -54,8 +54,8 @@ crossings:
 
 # Schematic images for doc/xo32k.rst, exported by xschem (outside CI)
 images:
-	for cell in $(XO_SCHEMATICS); do \
-	  xschem --rcfile xo32k/xschemrc -q -x --svg --plotfile doc/images/$$cell.svg xo32k/$$cell.sch || exit 1; \
+	for sch in xo32k/*.sch; do \
+	  xschem --rcfile xo32k/xschemrc -q -x --svg --plotfile doc/images/$$(basename $$sch .sch).svg $$sch || exit 1; \
 	done
 
 # Study outside CI: timing_mc without mismatch at the crossing corners, on the schematic netlists
