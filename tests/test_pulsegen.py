@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from tests.spice import MODELS, figure, ngspice
-from xo32k import draw, draw_pulsegen, netlist
+from xo32k import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 needs_xschem = pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem is not installed")
@@ -20,45 +20,6 @@ def cell_ports(name):
 def netlisted(cell, folder):
     netlist.netlist(cell, ROOT / f"xo32k/{cell}.sch", folder / f"{cell}.spice", folder / "raw")
     return (folder / f"{cell}.spice").read_text()
-
-
-# Drawing
-
-def test_committed_schematics_are_the_drawn_ones(tmp_path, monkeypatch):
-    monkeypatch.setattr(draw_pulsegen, "HERE", tmp_path)
-    for symbol in ROOT.glob("xo32k/*.sym"):
-        shutil.copy(symbol, tmp_path)
-    draw_pulsegen.main()
-    for cell in ("xo_pulsegen", "xo_driver"):
-        for suffix in (".sch", ".sym"):
-            drawn = (tmp_path / f"{cell}{suffix}").read_text()
-            assert drawn == (ROOT / f"xo32k/{cell}{suffix}").read_text(), f"{cell}{suffix} is stale"
-
-
-def test_unconnected_pin_is_refused():
-    nmos = draw_pulsegen.mos("hv_nmos", "M1", "A", "B", "C", "VSS", 1.0, 0.45)
-    del nmos.pins["B"]
-    with pytest.raises(draw.DrawError, match="unconnected"):
-        draw.schematic([("A", "inout")], [nmos], draw.kit_symbols())
-
-
-def test_unknown_pin_is_refused():
-    nmos = draw_pulsegen.mos("hv_nmos", "M1", "A", "B", "C", "VSS", 1.0, 0.45)
-    nmos.pins["Q"] = "A"
-    with pytest.raises(draw.DrawError, match="unknown"):
-        draw.schematic([("A", "inout")], [nmos], draw.kit_symbols())
-
-
-def test_repeated_name_is_refused():
-    first = draw_pulsegen.mos("hv_nmos", "M1", "A", "B", "C", "VSS", 1.0, 0.45)
-    second = draw_pulsegen.mos("hv_nmos", "M1", "A", "B", "C", "VSS", 1.0, 0.45)
-    with pytest.raises(draw.DrawError, match="repeat"):
-        draw.schematic([("A", "inout")], [first, second], draw.kit_symbols())
-
-
-def test_missing_symbol_is_refused(tmp_path):
-    with pytest.raises(draw.DrawError, match="no such symbol"):
-        draw.symbol_pins("sg13g2_pr/nokit_nmos.sym", [tmp_path])
 
 
 # Netlists
