@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from tests.spice import MODELS, figure, ngspice
-from xo32k import netlist
+from xo32k import netcheck, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 needs_xschem = pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem is not installed")
@@ -36,21 +36,42 @@ def test_driver_netlist(tmp_path):
     assert all(fields[4] == "sg13_hv_nmos" and "w=1u" in fields for fields in devices.values())
 
 
+def flat(text, top):
+    """Every leaf instance under `top` as [path, nodes..., model], nets inside subcircuits named by path."""
+    cells = netcheck.subcircuits(text)
+    found = []
+
+    def walk(cell, nets, path):
+        for words in cells[cell][1]:
+            nodes = [word for word in words[1:] if "=" not in word]
+            model = nodes.pop()
+            mapped = [nets.get(node, f"{path}{node}") for node in nodes]
+            if model in cells:
+                walk(model, dict(zip(cells[model][0], mapped)), f"{path}{words[0]}.")
+            else:
+                found.append([f"{path}{words[0]}", *mapped, model])
+
+    walk(top, {port: port for port in cells[top][0]}, "")
+    return found
+
+
 @needs_xschem
 def test_pulsegen_netlist_ports_and_devices(tmp_path):
     text = netlisted("xo_pulsegen", tmp_path)
     ports = re.search(r"^\.subckt xo_pulsegen (.*)$", text, re.M).group(1).split()
     assert ports == cell_ports("xo_pulsegen").split()
-    lines = [line.split() for line in text.splitlines() if line.startswith("X")]
+    lines = flat(text, "xo_pulsegen")
     on_tap = [fields for fields in lines if "VTAP" in fields[1:4]]
     assert on_tap and all(fields[2] == "VTAP" and fields[5] == "sg13_hv_nmos" for fields in on_tap)
     devices = {fields[0]: fields[1:] for fields in lines}
-    assert devices["XMNS"][:3] == ["TAIL", "RUN", "TD"] and devices["XMNS"][4] == "sg13_hv_nmos"
-    assert devices["XMNT"][:3] == ["TD", "NB", "VSS"]
-    assert devices["XMXR"][:2] == ["X", "RUN"] and devices["XMXDR"][:2] == ["XD", "RUN"]
-    boosted = {"BTP", "BTV", "GP", "GV"}
+    mns = devices["xcomparator.XMNS"]
+    assert mns[:3] == ["xcomparator.TAIL", "RUN", "xcomparator.TD"] and mns[4] == "sg13_hv_nmos"
+    assert devices["xcomparator.XMNT"][:3] == ["xcomparator.TD", "xcomparator.NB", "VSS"]
+    assert devices["xcomparator.XMXR"][:2] == ["xcomparator.X", "RUN"]
+    assert devices["xcomparator.XMXDR"][:2] == ["xcomparator.XD", "RUN"]
+    boosted = {"xbootstrap_p.BT", "xbootstrap_v.BT", "GP", "GV"}
     for fields in lines:
-        if fields[0].startswith("XM") and boosted & set(fields[1:5]):
+        if fields[0].split(".")[-1].startswith("XM") and boosted & set(fields[1:5]):
             assert fields[5].startswith("sg13_hv_"), f"{fields[0]} reaches a boosted node"
 
 

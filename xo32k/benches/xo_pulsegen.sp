@@ -104,8 +104,8 @@ let comparator_delay_ns = (gp_fall - ramp_cross)*1e9
 let width_hand_us = xo_tap*(cpw_mim + 3e-15)/(xo_kp*csc*xo_f4k)*1e6
 
 * device voltages: only the boosted nodes go above VDD
-let hv_gp = v(xdut.btp) - v(xdut.enbp)
-let hv_gv = v(xdut.btv) - v(xdut.enbv)
+let hv_gp = v(xdut.xbootstrap_p.bt) - v(xdut.enbp)
+let hv_gv = v(xdut.xbootstrap_v.bt) - v(xdut.enbv)
 let hv_stress_v = vecmax(v(gp))
 if vecmax(v(gv)) > hv_stress_v
   let hv_stress_v = vecmax(v(gv))
