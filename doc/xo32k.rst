@@ -470,8 +470,9 @@ such as xo_tran, needs the same options.
 xo_pulsegen
 -----------
 
-The pulse generator is drawn by ``python3 -m xo32k.draw_pulsegen``, which writes
-xo32k/xo_pulsegen.sch and its symbol. Its ports are:
+The pulse generator is drawn in xschem as xo32k/xo_pulsegen.sch with its sub-circuits. The top
+sheet holds the diode MB0 that takes IBP and five instances of four sub-circuits, joined by
+wires. Its ports are:
 
 .. figure:: images/xo_pulsegen.svg
    :width: 100%
@@ -507,6 +508,38 @@ xo32k/xo_pulsegen.sch and its symbol. Its ports are:
      - output
      - driver gates, boosted during PP and PV, at VSS otherwise
 
+Each sub-circuit is its own schematic and symbol in xo32k/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 58
+
+   * - Sub-circuit
+     - Instances
+     - Contents
+   * - xo_pulsegen_sequencer
+     - xsequencer
+     - clock gates, the PP, ARM and PV flip-flops, the reset gates, RUN, RUNB and the enables
+   * - xo_pulsegen_ramp
+     - xramp
+     - the kp mirror MK, the switch MSK, the reset MCR and the capacitor CPW
+   * - xo_pulsegen_comparator
+     - xcomparator
+     - the pair on VTAP and CPW with its load, tail and bias, and the regeneration to Z
+   * - xo_pulsegen_bootstrap
+     - xbootstrap_p, xbootstrap_v
+     - one gate's bootstrap, from ENB to the driver gate
+
+CPW, Z, RUN, RUNB, ENBP and ENBV are named wires of the top sheet, so a bench reads the ramp as
+v(xdut.cpw). The top plate of each boost capacitor sits inside its bootstrap
+(v(xdut.xbootstrap_p.bt) and v(xdut.xbootstrap_v.bt)).
+
+.. figure:: images/xo_pulsegen_sequencer.svg
+   :width: 100%
+
+   Schematic of xo_pulsegen_sequencer, exported by xschem from xo32k/xo_pulsegen_sequencer.sch
+   (``make images``).
+
 Three sg13g2_dfrbp_1 flip-flops do the sequencing. CLK32K reaches a flip-flop only through
 gates that are shut outside the injection window, an and2 with INJ for PP and a nor2 with
 ARMB for PV, so the clock costs nothing in the seven free cycles and no flip-flop ever
@@ -526,11 +559,29 @@ flip-flops, which ends the pulse and resets the ramp and the comparator. The reg
 devices are hv. With lv devices there, the end of a pulse stopped the time steps at ss_cold
 under the options of timing_mc.
 
+.. figure:: images/xo_pulsegen_ramp.svg
+   :width: 70%
+
+   Schematic of xo_pulsegen_ramp, exported by xschem from xo32k/xo_pulsegen_ramp.sch
+   (``make images``).
+
+.. figure:: images/xo_pulsegen_comparator.svg
+   :width: 100%
+
+   Schematic of xo_pulsegen_comparator, exported by xschem from
+   xo32k/xo_pulsegen_comparator.sch (``make images``).
+
 Each gate has its own bootstrap. Between pulses, the precharge switch MPC (hv PMOS, gate on
 the driver gate) holds the top plate BT of CB (cap_cmim, 5 um square, about 38 fF) at VDD
 while MPD holds the gate at VSS. When the pulse starts, ENB falls, MPD lets go and MS (hv
 PMOS, body on BT) joins the gate to BT. One inverter later the bottom plate BB rises to VDD
 and lifts BT and the gate to about 1.8 VDD. Only hv devices touch BT and the gates.
+
+.. figure:: images/xo_pulsegen_bootstrap.svg
+   :width: 70%
+
+   Schematic of xo_pulsegen_bootstrap, exported by xschem from xo32k/xo_pulsegen_bootstrap.sch
+   (``make images``).
 
 The bench xo32k/benches/xo_pulsegen.sp runs one injection window into xo_driver on a
 crystal-like load. It uses the simulator options of timing_mc (gmin=1e-15 cshunt=1e-15
@@ -621,7 +672,7 @@ The supply current at tt is three times its 1.2 nA budget, 1.6 nA of it between 
 xo_driver
 ---------
 
-Four sg13_hv_nmos switches of W = 1 um and L = 0.45 um, drawn by the same script as
+Four sg13_hv_nmos switches of W = 1 um and L = 0.45 um, drawn in xschem as
 xo32k/xo_driver.sch. During PP (GP high) MU1 ties XI to VDDL and MD2 ties XO to VSS. During
 PV (GV high) MU2 ties XO to VDDL and MD1 ties XI to VSS. Between pulses the gates sit at VSS,
 so the pull-ups MU1 and MU2 see a negative gate-source voltage whenever the pins are above
