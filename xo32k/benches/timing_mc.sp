@@ -82,8 +82,8 @@ rtick tick 0 1meg
 .nodeset v(xslicer.dec)=0 v(xslicer.decb)={vdd} v(xslicer.armu)={vdd} v(xslicer.armd)=0 v(xslicer.up)=0
 .nodeset v(xslicer.dn)=0 v(xslicer.tp)=0 v(xslicer.tn)={vdd} v(xslicer.clk)=0 v(xslicer.clkb)={vdd}
 .nodeset v(xslicer.enp)=0 v(xslicer.enn)=0 v(xslicer.xu)={vdd} v(xslicer.xd)={vdd} v(xslicer.xp)={vdd}
-.nodeset v(xslicer.xn)=0 v(xslicer.rp)=0 v(xslicer.rn)=0 v(xslicer.k)={vdd} v(xslicer.gp)={vdd}
-.nodeset v(xslicer.gn)={vdd} v(xslicer.enpb)={vdd} v(xslicer.ennb)={vdd}
+.nodeset v(xslicer.xn)=0 v(xslicer.rp)=0 v(xslicer.rn)=0 v(xslicer.k)={vdd} v(xslicer.xrampp.g)={vdd}
+.nodeset v(xslicer.xrampn.g)={vdd} v(xslicer.enpb)={vdd} v(xslicer.ennb)={vdd}
 .csparam tighten={tsettle-30u}
 .csparam tend={tsettle+70u}
 

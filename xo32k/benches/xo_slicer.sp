@@ -33,8 +33,8 @@ xdut vdd vss xi xo vtap ibs ibt clk32k xo_slicer
 .nodeset v(xdut.dec)=0 v(xdut.decb)={vdd} v(xdut.armu)={vdd} v(xdut.armd)=0 v(xdut.up)=0 v(xdut.dn)=0
 .nodeset v(xdut.tp)=0 v(xdut.tn)={vdd} v(xdut.clk)=0 v(xdut.clkb)={vdd} v(xdut.enp)=0 v(xdut.enn)=0
 .nodeset v(xdut.xu)={vdd} v(xdut.xd)={vdd} v(xdut.xp)={vdd} v(xdut.xn)=0 v(xdut.rp)=0 v(xdut.rn)=0
-.nodeset v(xdut.sc)={min(cm+0.3, vdd-0.08)} v(xdut.d1)={min(cm+0.28, vdd-0.1)} v(xdut.d2)=0.01
-.nodeset v(xdut.k)={vdd} v(xdut.gp)={vdd} v(xdut.gn)={vdd} v(xdut.enpb)={vdd} v(xdut.ennb)={vdd}
+.nodeset v(xdut.xcross.sc)={min(cm+0.3, vdd-0.08)} v(xdut.xcross.d1)={min(cm+0.28, vdd-0.1)} v(xdut.xcross.d2)=0.01
+.nodeset v(xdut.k)={vdd} v(xdut.xrampp.g)={vdd} v(xdut.xrampn.g)={vdd} v(xdut.enpb)={vdd} v(xdut.ennb)={vdd}
 
 .control
 let vdd_now = @vdd[dc]
