@@ -3,21 +3,46 @@ import re
 
 import pytest
 
-from xo32k import slicer_check, slicer_drawing
+from xo32k import netcheck, netlist, slicer_check
 from xo32k.slicer_check import CheckError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "xo_slicer_tt.txt"
-DEVICES = {part["name"]: part for part in slicer_drawing.devices()}
+PINS = {"sg13_lv_nmos": "dgsb", "sg13_lv_pmos": "dgsb", "sg13_hv_nmos": "dgsb", "sg13_hv_pmos": "dgsb",
+        "cap_cmim": ("c0", "c1")}
+
+
+def flat_devices(text, top):
+    """Every kit device under `top`, keyed by instance path, with nets named from the top and sizes in um."""
+    cells = netcheck.subcircuits(text)
+    found = {}
+
+    def walk(cell, nets, path):
+        for words in cells[cell][1]:
+            nodes = [word for word in words[1:] if "=" not in word]
+            model = nodes.pop()
+            mapped = [nets.get(node, f"{path}{node}") for node in nodes]
+            if model in cells:
+                walk(model, dict(zip(cells[model][0], mapped)), f"{path}{words[0]}.")
+                continue
+            values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            sizes = {key: values[key].strip("{}") for key in ("w", "l")}
+            sizes = {key: float(value[:-1]) if value.endswith("u") else value for key, value in sizes.items()}
+            found[f"{path}{words[0]}"] = {"model": model, "kind": model.split("_")[1] if "_" in model else model,
+                                          "nets": dict(zip(PINS[model], mapped)), **sizes}
+
+    walk(top, {port: port for port in cells[top][0]}, "")
+    return found
+
+
+@pytest.fixture(scope="module")
+def devices(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("xo_slicer")
+    netlist.netlist("xo_slicer", netlist.HERE / "xo_slicer.sch", folder / "xo_slicer.spice", folder / "xschem")
+    return flat_devices((folder / "xo_slicer.spice").read_text(), "xo_slicer")
 
 
 # Schematic
-
-def test_schematic_is_the_generated_one(tmp_path):
-    slicer_drawing.main(["--folder", str(tmp_path)])
-    for name in ("xo_slicer.sch", "xo_slicer.sym"):
-        assert (tmp_path / name).read_text() == (ROOT / "xo32k" / name).read_text()
-
 
 def test_symbol_and_configuration_port_order():
     symbol = (ROOT / "xo32k" / "xo_slicer.sym").read_text()
@@ -27,36 +52,39 @@ def test_symbol_and_configuration_port_order():
     assert order == ports == ["VDD", "VSS", "XI", "XO", "VTAP", "IBS", "IBT", "CLK32K"]
 
 
-def test_steering_cascodes_feed_the_two_ramps():
-    assert DEVICES["MCP"]["nets"]["d"] == "RP" and DEVICES["MCN"]["nets"]["d"] == "RN"
-    assert DEVICES["MCP"]["nets"]["s"] == DEVICES["MCN"]["nets"]["s"] == DEVICES["MKS"]["nets"]["d"]
-    for name in ("CRP", "CRN"):
-        assert DEVICES[name]["w"] == DEVICES[name]["l"] == "xo_cramp_side"
+def test_steering_cascodes_feed_the_two_ramps(devices):
+    assert devices["xrampp.XMC"]["nets"]["d"] == "RP" and devices["xrampn.XMC"]["nets"]["d"] == "RN"
+    assert devices["xrampp.XMC"]["nets"]["s"] == devices["xrampn.XMC"]["nets"]["s"] == devices["XMKS"]["nets"]["d"]
+    for name in ("xrampp.XCR", "xrampn.XCR"):
+        assert devices[name]["w"] == devices[name]["l"] == "xo_cramp_side"
 
 
 @pytest.mark.parametrize("net", ["VTAP", "RP", "RN"])
-def test_only_hv_gates_on_the_tap_and_the_ramps(net):
-    gates = [part for part in DEVICES.values() if part["kind"] != "cap" and part["nets"]["g"] == net]
+def test_only_hv_gates_on_the_tap_and_the_ramps(devices, net):
+    gates = [part for part in devices.values() if part["model"] != "cap_cmim" and part["nets"]["g"] == net]
     assert gates
     assert all(part["kind"].startswith("hv") for part in gates)
 
 
-def test_crossing_sinks_exceed_half_the_tail():
-    # 0.55 of the tail each: both drains sit low at the crossing, so neither pair side saturates
-    tail = DEVICES["MTT"]["w"] / slicer_drawing.P_UNIT[0]
-    for name in ("MS1", "MS2"):
-        sink = DEVICES[name]["w"] / slicer_drawing.N_UNIT[0]
-        assert DEVICES[name]["l"] == slicer_drawing.N_UNIT[1]
+def test_crossing_sinks_exceed_half_the_tail(devices):
+    # 0.55 of the tail each: both drains sit low at the crossing, so neither pair side saturates.
+    # The hv mirror units are the diodes that carry IREF, MBT on IBT (p) and MBN on VBN (n).
+    p_unit = devices["xbias.XMBT"]
+    n_unit = devices["xbias.XMBN"]
+    tail = devices["xcross.XMTT"]["w"] / p_unit["w"]
+    for name in ("xcross.XMS1", "xcross.XMS2"):
+        sink = devices[name]["w"] / n_unit["w"]
+        assert devices[name]["l"] == n_unit["l"]
         assert 0.5 < sink / tail < 0.6
 
 
-def test_sources_and_resets_are_hv():
-    for name in ("MKS", "MBS", "MTT", "MBT", "MRP", "MRN", "MCP", "MCN"):
-        assert DEVICES[name]["kind"].startswith("hv"), name
+def test_sources_and_resets_are_hv(devices):
+    for name in ("XMKS", "XMBS", "xcross.XMTT", "xbias.XMBT", "xrampp.XMR", "xrampn.XMR", "xrampp.XMC", "xrampn.XMC"):
+        assert devices[name]["kind"].startswith("hv"), name
 
 
-def test_ramp_current_never_passes_the_pair():
-    pair_drains = {DEVICES["MP1"]["nets"]["d"], DEVICES["MP2"]["nets"]["d"]}
+def test_ramp_current_never_passes_the_pair(devices):
+    pair_drains = {devices["xcross.XMP1"]["nets"]["d"], devices["xcross.XMP2"]["nets"]["d"]}
     assert not pair_drains & {"K", "RP", "RN"}
 
 
