@@ -116,9 +116,51 @@ The slicer turns v(XI) - v(XO) into CLK32K in two halves. A crossing comparator 
 sign of v(XI) - v(XO), and its decision DEC steers a switched current source onto one of two
 matched ramps. Each ramp trips a comparator against VTAP, and the trips set and reset the
 CLK32K latch. The ramp current never passes through the input pair, so the ramps can charge to
-VDD less two saturation voltages at every corner. The schematic is drawn by
-``python3 -m xo32k.slicer_drawing``, which writes xo32k/xo_slicer.sch and xo_slicer.sym from
-one device list, so edit the list rather than the schematic.
+VDD less two saturation voltages at every corner. The schematic is drawn in xschem as
+xo32k/xo_slicer.sch with its sub-circuits, each of which has its own schematic and symbol in
+xo32k/:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 58 18
+
+   * - Sub-circuit
+     - Contents
+     - Instances
+   * - xo_slicer_bias
+     - IBT diode, its mirror into the VBN diode, and the VCAS diode with its sink and decoupling
+     - xbias
+   * - xo_slicer_cross
+     - crossing comparator: lv PMOS pair into hv sinks, and the second pair on XU and XD
+     - xcross
+   * - xo_slicer_trip
+     - trip node with its pull-ups, regenerative pull-down and threshold inverter, then two
+       buffers
+     - xtripu, xtripd, xtripp, xtripn
+   * - xo_slicer_latch
+     - NOR latch of one xo_slicer_nor2_wide and one xo_slicer_nor2
+     - xdec, xclk
+   * - xo_slicer_ramp
+     - cascode gate driver, steering cascode MC, ramp capacitor CR and reset MR
+     - xrampp, xrampn
+   * - xo_slicer_rampcmp
+     - ramp comparator against VTAP with its switched tail
+     - xcmpp, xcmpn
+   * - xo_slicer_inv
+     - lv inverter, 0.15/0.3 um
+     - xarmu1, xarmu2, xarmd1, xarmd2, xenpb, xennb, and xo in each trip
+   * - xo_slicer_hvinv
+     - hv inverter, 0.3/0.3 um
+     - xb in each trip
+   * - xo_slicer_buf
+     - CLK32K driver, 0.6/1.2 um
+     - xout
+   * - xo_slicer_nor2
+     - lv NOR
+     - xgatep, xgaten, and xqb in each latch
+   * - xo_slicer_nor2_wide
+     - lv NOR with the pull-down on A doubled
+     - xq in each latch
 
 .. figure:: images/xo_slicer.svg
    :width: 100%
@@ -168,38 +210,69 @@ and the bench runs it at 75 mV and at 350 mV at every corner. A second pair of s
 rising crossing and XD for the falling one. We use a pair here rather than single devices
 because its sources float, so the lv leakage at ff_hot cannot pull a trip node on its own.
 
+.. figure:: images/xo_slicer_cross.svg
+   :width: 100%
+
+   Schematic of xo_slicer_cross, exported by xschem from xo32k/xo_slicer_cross.sch (``make images``).
+
 Each trip node is held high by a small hv PMOS and, once pulled below the threshold of an hv
 inverter, is pulled to VSS by an hv NMOS fed back from that inverter. The trip outputs UP and
 DN set and reset the NOR latch that gives DEC. DEC, through two inverters (ARMU, ARMD), resets
 the trip node that has just fired and arms the other one, so each crossing gives exactly one
 edge of DEC.
 
+.. figure:: images/xo_slicer_trip.svg
+   :width: 100%
+
+   Schematic of xo_slicer_trip, exported by xschem from xo32k/xo_slicer_trip.sch (``make images``).
+
+.. figure:: images/xo_slicer_latch.svg
+   :width: 70%
+
+   Schematic of xo_slicer_latch, exported by xschem from xo32k/xo_slicer_latch.sch (``make images``).
+
 Ramps
 ~~~~~
 
-The source MKS (hv PMOS, 8 times MBS) feeds node K. The steering cascodes MCP (onto the peak
-ramp RP) and MCN (onto the valley ramp RN, both 0.6/0.4 um) have their gates at VDD when off and
-at VCAS when on. VCAS is an hv PMOS diode (MCB, 0.3/160 um) carrying about IREF, decoupled by a
-cap_cmim. It sits low enough that K works 80 to 100 mV below VDD at ss_cold, where MKS just
-stays saturated. Each time a cascode turns on, the charge on its gate goes into VCAS, and only
-the IREF sink MCBN pulls it back, so the cascodes are kept narrow. With 2 um cascodes VCAS rose
-by 20 to 30 mV at every ramp start at ss_cold; with 0.6 um it still creeps up by about 5 mV a
-period after 200 us. Each ramp is a cap_cmim
-of side xo_cramp_side, held at VSS by an hv NMOS reset (MRP, MRN). The peak ramp runs while DEC
-is high and its trip flag TP is low, and the valley ramp while DEC is low and TN is low. When a
-ramp trips, its cascode turns off and its reset turns on, so the source carries no current
-between the trip and the next crossing. K then floats up towards VDD, and the charge it dumps
-on the next ramp when a cascode turns on is a step of 80 to 90 mV at ss_cold at the ramp's
-start.
+The source MKS (hv PMOS, 8 times MBS) feeds node K. The steering cascode MC of xrampp (onto the
+peak ramp RP) and that of xrampn (onto the valley ramp RN, both 0.6/0.4 um) have their gates at
+VDD when off and at VCAS when on. VCAS is an hv PMOS diode (MCB, 0.3/160 um) carrying about
+IREF, decoupled by a cap_cmim. It sits low enough that K works 80 to 100 mV below VDD at
+ss_cold, where MKS just stays saturated. Each time a cascode turns on, the charge on its gate
+goes into VCAS, and only the IREF sink MCBN pulls it back, so the cascodes are kept narrow. With
+2 um cascodes VCAS rose by 20 to 30 mV at every ramp start at ss_cold; with 0.6 um it still
+creeps up by about 5 mV a period after 200 us. Each ramp is a cap_cmim of side xo_cramp_side
+(CR), held at VSS by an hv NMOS reset (MR). The peak ramp runs while DEC is high and its trip
+flag TP is low, and the valley ramp while DEC is low and TN is low. When a ramp trips, its
+cascode turns off and its reset turns on, so the source carries no current between the trip and
+the next crossing. K then floats up towards VDD, and the charge it dumps on the next ramp when a
+cascode turns on is a step of 80 to 90 mV at ss_cold at the ramp's start.
+
+.. figure:: images/xo_slicer_bias.svg
+   :width: 100%
+
+   Schematic of xo_slicer_bias, exported by xschem from xo32k/xo_slicer_bias.sch (``make images``).
+
+.. figure:: images/xo_slicer_ramp.svg
+   :width: 100%
+
+   Schematic of xo_slicer_ramp, exported by xschem from xo32k/xo_slicer_ramp.sch (``make images``).
 
 Each ramp comparator is an hv NMOS pair (3/0.6 um) on the ramp and on VTAP, with a tail of
 8 IREF that is switched on only while its ramp runs. Its ramp-side drain is the trip node
 XP (XN), built like XU, and the trip output TP (TN) sets (resets) the CLK32K latch. CLK32K is
 buffered by an lv inverter of 0.6/1.2 um.
 
-Node names for plots, inside the instance: DEC (crossing decision), D1 and D2 (pair drains),
-XU and XD (crossing trip nodes), RP and RN (peak and valley ramps), XP and XN (ramp trip
-nodes), TP and TN (trip flags), K (source node), VCAS, VBN.
+.. figure:: images/xo_slicer_rampcmp.svg
+   :width: 100%
+
+   Schematic of xo_slicer_rampcmp, exported by xschem from xo32k/xo_slicer_rampcmp.sch (``make images``).
+
+Node names for plots, inside the instance: DEC (crossing decision), XU and XD (crossing trip
+nodes), RP and RN (peak and valley ramps), XP and XN (ramp trip nodes), TP and TN (trip flags),
+K (source node), VCAS, VBN. The pair drains and the cascode gates sit one level down, as
+xcross.d1, xcross.d2 and xcross.sc, and xrampp.g and xrampn.g (for example v(xdut.xcross.d1)
+in the slicer's bench).
 
 Testbench and operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
