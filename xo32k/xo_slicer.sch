@@ -191,28 +191,28 @@ C {lab_pin.sym} 2150 340 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2070 240 0 0 {name=l75 sig_type=std_logic lab=VTAP}
 C {lab_pin.sym} 2070 280 0 0 {name=l76 sig_type=std_logic lab=ENP}
 C {lab_pin.sym} 2070 300 0 0 {name=l77 sig_type=std_logic lab=VBN}
-N 2230 -180 2270 -180 {}
-C {lab_wire.sym} 2260 -180 0 0 {name=l78 sig_type=std_logic lab=XN}
-C {xo_slicer_trip.sym} 2350 -160 0 0 {name=xtripn}
-C {lab_pin.sym} 2350 -240 0 0 {name=l79 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2350 -80 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2270 -140 0 0 {name=l81 sig_type=std_logic lab=IBT}
-C {lab_pin.sym} 2270 -120 0 0 {name=l82 sig_type=std_logic lab=ARMU}
-N 2230 220 2270 220 {}
-C {lab_wire.sym} 2260 220 0 0 {name=l83 sig_type=std_logic lab=XP}
-C {xo_slicer_trip.sym} 2350 240 0 0 {name=xtripp}
-C {lab_pin.sym} 2350 160 0 0 {name=l84 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2350 320 0 0 {name=l85 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2270 260 0 0 {name=l86 sig_type=std_logic lab=IBT}
-C {lab_pin.sym} 2270 280 0 0 {name=l87 sig_type=std_logic lab=ARMD}
+N 2230 -180 2290 -180 {}
+C {lab_wire.sym} 2270 -180 0 0 {name=l78 sig_type=std_logic lab=XN}
+C {xo_slicer_trip.sym} 2370 -160 0 0 {name=xtripn}
+C {lab_pin.sym} 2370 -240 0 0 {name=l79 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2370 -80 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2290 -140 0 0 {name=l81 sig_type=std_logic lab=IBT}
+C {lab_pin.sym} 2290 -120 0 0 {name=l82 sig_type=std_logic lab=ARMU}
+N 2230 220 2290 220 {}
+C {lab_wire.sym} 2270 220 0 0 {name=l83 sig_type=std_logic lab=XP}
+C {xo_slicer_trip.sym} 2370 240 0 0 {name=xtripp}
+C {lab_pin.sym} 2370 160 0 0 {name=l84 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2370 320 0 0 {name=l85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2290 260 0 0 {name=l86 sig_type=std_logic lab=IBT}
+C {lab_pin.sym} 2290 280 0 0 {name=l87 sig_type=std_logic lab=ARMD}
 C {xo_slicer_latch.sym} 2600 0 0 0 {name=xclk}
 C {lab_pin.sym} 2600 -60 0 0 {name=l88 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2600 60 0 0 {name=l89 sig_type=std_logic lab=VSS}
-N 2430 -180 2480 -180 {}
+N 2450 -180 2480 -180 {}
 N 2480 -180 2480 -20 {}
 N 2480 -20 2520 -20 {}
 C {lab_wire.sym} 2470 -180 0 0 {name=l90 sig_type=std_logic lab=TN}
-N 2430 220 2480 220 {}
+N 2450 220 2480 220 {}
 N 2480 220 2480 20 {}
 N 2480 20 2520 20 {}
 C {lab_wire.sym} 2470 220 0 0 {name=l91 sig_type=std_logic lab=TP}
