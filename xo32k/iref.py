@@ -50,10 +50,28 @@ def hand_current(vdd, cap="typ", params=None):
 
 
 def _instances(netlist, cell):
+    """Every device under `cell`, flat, as [path, nodes..., model, parameters...] with nets named from the top."""
     cells = netcheck.subcircuits(netlist)
     if cell not in cells:
         raise NetlistError(f"no .subckt {cell}")
-    return cells[cell][1]
+    found = []
+
+    def walk(name, nets, path):
+        for words in cells[name][1]:
+            nodes = [word for word in words[1:] if "=" not in word]
+            parameters = [word for word in words[1:] if "=" in word]
+            model = nodes.pop()
+            mapped = [nets.get(node, f"{path}{node}") for node in nodes]
+            if model not in cells:
+                found.append([f"{path}{words[0]}", *mapped, model, *parameters])
+                continue
+            ports = cells[model][0]
+            if len(ports) != len(mapped):
+                raise NetlistError(f"{path}{words[0]}: {model} has {len(ports)} ports, got {len(mapped)}")
+            walk(model, dict(zip(ports, mapped)), f"{path}{words[0]}.")
+
+    walk(cell, {port: port for port in cells[cell][0]}, "")
+    return found
 
 
 def _ladder(netlist, cell):
@@ -85,7 +103,7 @@ def _ladder(netlist, cell):
 
 
 def ladder_tap(netlist, net="VTAP", cell="xo_iref"):
-    """How many ladder devices lie between VSS and `net`, read from the cell's netlist.
+    """How many ladder devices lie between VSS and `net`, read flat from the cell's netlist.
 
     The ladder is the chain of diode-connected sg13_hv_pmos (drain on gate) from VSS up to VDD.
     It must hold exactly five equal devices, each with its bulk on its source.
@@ -97,7 +115,7 @@ def ladder_tap(netlist, net="VTAP", cell="xo_iref"):
 
 
 def tap_gates(netlist, cell="xo_iref"):
-    """(instance, tap) for every device of the cell, ladder diodes aside, whose gate sits on a ladder tap."""
+    """(instance path, tap) for every device under the cell, ladder diodes aside, whose gate sits on a ladder tap."""
     taps = set(_ladder(netlist, cell)[1:-1])
     found = []
     for fields in _instances(netlist, cell):
