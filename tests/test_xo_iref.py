@@ -97,4 +97,4 @@ def test_tap_gates_refuse_a_broken_ladder():
 def test_schematic_hangs_only_a1_on_a_tap(tmp_path):
     out = tmp_path / "xo_iref.spice"
     netlist.netlist("xo_iref", netlist.HERE / "xo_iref.sch", out, tmp_path / "raw")
-    assert iref.tap_gates(out.read_text()) == [("XMA1A", "VREF")]
+    assert iref.tap_gates(out.read_text()) == [("xa1.XMA1A", "VREF")]

@@ -36,29 +36,29 @@ vset set 0 {value}
 sset node set control 0 hold
 .ends
 xhvreg xref.vreg hold holdnode value={s_vreg}
-xhvcap xref.vcap hold holdnode value={s_vcap}
+xhvcap xref.xsc.vcap hold holdnode value={s_vcap}
 xhpg xref.pg hold holdnode value={s_pg}
-xhx1 xref.x1 hold holdnode value={s_x1}
-xhxb xref.xb hold holdnode value={s_xb}
+xhx1 xref.xa1.x1 hold holdnode value={s_x1}
+xhxb xref.xa1.xb hold holdnode value={s_xb}
 xhtail1 xref.tail1 hold holdnode value={s_tail1}
-xhtail2 xref.tail2 hold holdnode value={s_tail2}
-xha2m xref.a2m hold holdnode value={s_a2m}
+xhtail2 xref.xa2.tail2 hold holdnode value={s_tail2}
+xha2m xref.xa2.a2m hold holdnode value={s_a2m}
 xhnb xref.nb hold holdnode value={s_nb}
 xhd2 xref.d2 hold holdnode value={s_d2}
 xhvref xref.vref hold holdnode value={s_vref}
 xhlad2 xref.lad2 hold holdnode value={s_lad2}
 xhvtap vtap hold holdnode value={s_vtap}
 xhlad4 xref.lad4 hold holdnode value={s_lad4}
-xhta xref.ta hold holdnode value={s_ta}
-xhtb xref.tb hold holdnode value={s_tb}
-xhcount xref.count hold holdnode value={s_count}
-xhcountb xref.countb hold holdnode value={s_countb}
+xhta xref.xcount.ta hold holdnode value={s_ta}
+xhtb xref.xcount.tb hold holdnode value={s_tb}
+xhcount xref.xcount.count hold holdnode value={s_count}
+xhcountb xref.xcount.countb hold holdnode value={s_countb}
 xhdone xref.done hold holdnode value={s_done}
 xhstartup xref.startup hold holdnode value={s_startup}
-xhx7net5 xref.x7.net5 hold holdnode value={s_x7net5}
-xhx7net2 xref.x7.net2 hold holdnode value={s_x7net2}
-xhx8net5 xref.x8.net5 hold holdnode value={s_x8net5}
-xhx8net2 xref.x8.net2 hold holdnode value={s_x8net2}
+xhx7net5 xref.xcount.x7.net5 hold holdnode value={s_x7net5}
+xhx7net2 xref.xcount.x7.net2 hold holdnode value={s_x7net2}
+xhx8net5 xref.xcount.x8.net5 hold holdnode value={s_x8net5}
+xhx8net2 xref.xcount.x8.net2 hold holdnode value={s_x8net2}
 
 .control
 * settle from START, ending on a period boundary
@@ -66,17 +66,31 @@ tran 20u 20.01953125m
 meas tran iref_first avg i(vms) from=19.775390625m to=20.01953125m
 set iref_first = $&iref_first
 
-* last values into the hold sources
-foreach node vreg vcap pg x1 xb tail1 tail2 a2m nb d2 vref lad2 lad4 ta tb count countb done startup
+* last values into the hold sources, first the nodes between the subcircuits
+foreach node vreg pg tail1 nb d2 vref lad2 lad4 done startup
   let value = v(xref.$node)[length(v(xref.$node)) - 1]
+  alterparam s_$node = $&value
+end
+foreach node x1 xb
+  let value = v(xref.xa1.$node)[length(v(xref.xa1.$node)) - 1]
+  alterparam s_$node = $&value
+end
+foreach node tail2 a2m
+  let value = v(xref.xa2.$node)[length(v(xref.xa2.$node)) - 1]
+  alterparam s_$node = $&value
+end
+let value = v(xref.xsc.vcap)[length(v(xref.xsc.vcap)) - 1]
+alterparam s_vcap = $&value
+foreach node ta tb count countb
+  let value = v(xref.xcount.$node)[length(v(xref.xcount.$node)) - 1]
   alterparam s_$node = $&value
 end
 let value = v(vtap)[length(v(vtap)) - 1]
 alterparam s_vtap = $&value
 foreach latch net5 net2
-  let value = v(xref.x7.$latch)[length(v(xref.x7.$latch)) - 1]
+  let value = v(xref.xcount.x7.$latch)[length(v(xref.xcount.x7.$latch)) - 1]
   alterparam s_x7$latch = $&value
-  let value = v(xref.x8.$latch)[length(v(xref.x8.$latch)) - 1]
+  let value = v(xref.xcount.x8.$latch)[length(v(xref.xcount.x8.$latch)) - 1]
   alterparam s_x8$latch = $&value
 end
 alterparam restart = 1

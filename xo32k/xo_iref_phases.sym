@@ -1,0 +1,33 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -80 100 -80 {}
+L 4 100 -80 100 80 {}
+L 4 100 80 -100 80 {}
+L 4 -100 80 -100 -80 {}
+L 4 0 -80 0 -100 {}
+L 4 0 80 0 100 {}
+L 4 -100 0 -120 0 {}
+L 4 100 -40 120 -40 {}
+L 4 100 0 120 0 {}
+L 4 100 40 120 40 {}
+B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+B 5 -122.5 -2.5 -117.5 2.5 {name=CLK4K dir=in}
+B 5 117.5 -42.5 122.5 -37.5 {name=CLKB dir=out}
+B 5 117.5 -2.5 122.5 2.5 {name=P1 dir=out}
+B 5 117.5 37.5 122.5 42.5 {name=P2 dir=out}
+T {@symname} 0 -20 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 4 0 0 0.25 0.25 {hcenter=true}
+T {VDD} 0 -76 0 0 0.2 0.2 {hcenter=true}
+T {VSS} 0 64 0 0 0.2 0.2 {hcenter=true}
+T {CLK4K} -95 -7 0 0 0.2 0.2 {}
+T {CLKB} 95 -47 0 1 0.2 0.2 {}
+T {P1} 95 -7 0 1 0.2 0.2 {}
+T {P2} 95 33 0 1 0.2 0.2 {}
