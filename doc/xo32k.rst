@@ -665,13 +665,49 @@ xo_iref
 
 The reference makes IREF = CSC VDD/5 f4k from a switched capacitor, so the slicer's ramp and
 the pulse width, which both charge a MIM capacitor to a tap of the same ladder, depend on
-capacitor ratios only. The schematic is ``xo32k/xo_iref.sch``, and every node that holds
-state has a fixed name there.
+capacitor ratios only. The schematic is drawn in xschem as ``xo32k/xo_iref.sch`` with its
+sub-circuits, and every node that holds state has a fixed name.
 
 .. figure:: images/xo_iref.svg
    :width: 100%
 
    Schematic of xo_iref, exported by xschem from xo32k/xo_iref.sch (``make images``).
+
+The top sheet wires seven sub-circuits to the mirror M1 and M2, the capacitors CD, CREG and
+CC2, and the NMOS outputs. Each sub-circuit has a sheet and a symbol of its own in xo32k/. The
+nets between them (VREF, LAD2, VTAP, LAD4, PG, VREG, D2, NB, TAIL1, P1, P2, CLKB, DONE and
+STARTUP) are named on the top sheet, so a bench reaches them as ``xref.vreg``. A node inside a
+sub-circuit has the instance in its path, for example ``xref.xa1.x1``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 70
+
+   * - Instance
+     - Sub-circuit
+     - Contents
+   * - xladder
+     - xo_iref_ladder
+     - ML1 to ML5, and CREF, CLAD2, CTAP and CLAD4 on the taps
+   * - xa1
+     - xo_iref_a1
+     - A1: MT1, the pair MA1A and MA1B, MXB, MX, MCS and MPD (nodes XB and X1)
+   * - xa2
+     - xo_iref_a2
+     - A2: MT2 and MA2A to MA2D (nodes TAIL2 and A2M)
+   * - xsc
+     - xo_iref_sc
+     - CSC, the switches MS1 and MS2 and the dummies MS1A, MS1B and MS2A (node VCAP)
+   * - xphases
+     - xo_iref_phases
+     - the inverter x1 and the NOR gates x2 and x3
+   * - xcount
+     - xo_iref_count
+     - the timers MTA, CTA, MRA, MTB, CTB and MRB, the gates x4 and x6 and the flip-flops x7
+       and x8 (nodes TA, TB, CLKC, RB, COUNT and COUNTB)
+   * - xstartup
+     - xo_iref_startup
+     - the seed MSD1 to MSD5 and MSS, the VREG sink MSR and MSR1 to MSR5, and MSUT
 
 Five equal hv PMOS diodes (120/2 um, bulk on source) from VDD to VSS set the taps. VREF is one
 device up and drives only the gate of A1, with 0.5 pF of MIM (CREF) against the kick of that
@@ -684,6 +720,12 @@ M1 (80/20 um) feeds VREG, which CREG (0.68 pF) holds. CSC on VCAP (a square of s
 through hv NMOS switches of 0.6/0.45 um with 0.3 um dummies on the opposite phase. An inverter
 and two cross-coupled NOR gates make the non-overlapping phases P1 and P2 from CLK4K.
 
+.. figure:: images/xo_iref_sc.svg
+   :width: 80%
+
+   xo_iref_sc, the switched capacitor, exported by xschem from xo32k/xo_iref_sc.sch
+   (``make images``).
+
 A1 works in current mode. Its hv PMOS pair (20/2 um, W/L 10) compares VREF with VREG, the VREG
 side runs into the diode MX, and MCS, twice MX, pulls the pass gate PG against the diode MPD.
 M1, M2 and both amplifier tails hang from PG, and A1's tail is a copy of MPD. In balance the
@@ -692,12 +734,24 @@ current level. Because the tail follows the reference itself, the loop rings, an
 from VREG to PG (CD) damps it. A1 pulls PG down through MCS and MPD lets it up, so PG reaches
 VDD less one diode drop at ff_hot.
 
+.. figure:: images/xo_iref_a1.svg
+   :width: 80%
+
+   xo_iref_a1, the amplifier A1, exported by xschem from xo32k/xo_iref_a1.sch
+   (``make images``).
+
 M2 copies M1 into D2, the drain of MN0. A2 is a PMOS pair of W/L 10 on D2 and VREG with an NMOS
 mirror load, and it drives NB, the gate of MN0 and of the three outputs, so that D2 follows
 VREG. M1 and M2 then see the same drain voltage. A 0.49 pF Miller capacitor from NB to D2 (CC2)
 compensates it. IBS, IBT and IBP are the drains of hv NMOS copies of MN0 (40/20 um), and the
 load on each is a diode-connected hv PMOS from VDD in the slicer or the pulse generator. M1
 and M2 carry IREF, MPD and the two tails IREF/4 each.
+
+.. figure:: images/xo_iref_a2.svg
+   :width: 80%
+
+   xo_iref_a2, the amplifier A2, exported by xschem from xo32k/xo_iref_a2.sch
+   (``make images``).
 
 The mirror sizes follow Pelgrom with the kit's mismatch (4.5 mV um for hv PMOS and 7 mV um for
 hv NMOS, per device) and sigma(dI/I) = sigma(dVt)/(n UT) in weak inversion. M1 against M2
@@ -727,6 +781,12 @@ CSC does not load VREG at DC. Both switches sit next to the regulated nodes and 
 devices keep constant gates, so the start-up edge puts only the charge of a small switch into
 VREG and TAIL1. IBT has a 0.3/40 um sink of its own.
 
+.. figure:: images/xo_iref_startup.svg
+   :width: 70%
+
+   xo_iref_startup, the start-up currents, exported by xschem from xo32k/xo_iref_startup.sch
+   (``make images``).
+
 The start-up current is on while START is high and until the second rising edge of CLK4K
 after START falls, counted by two ``sg13g2_dfrbp_1`` whose clock is gated off once the count
 is done. Two edges leave at least one whole CLK4K period, one injection, with the extra
@@ -743,6 +803,12 @@ is lower still, and we have not measured it there. A timer charged from a copy o
 the MPD current into 48 fF came back after 4.2 to 4.6 periods at tt, but at ff_hot it fired
 during the settling after start-up, when PG carries about twenty times its final current,
 and restarted the count again and again, so it is not in this version.
+
+.. figure:: images/xo_iref_count.svg
+   :width: 90%
+
+   xo_iref_count, the clock-loss timers and the start-up count, exported by xschem from
+   xo32k/xo_iref_count.sch (``make images``).
 
 .. list-table::
    :header-rows: 1
@@ -872,9 +938,10 @@ last value of each node into its source, and after ``reset`` the second run take
 operating point with the switches closed. They open between 1 and 2 ns and START stays low.
 The state nodes are VREG, VCAP, PG, X1, XB, TAIL1, TAIL2, A2M, NB, D2, the ladder taps VREF,
 LAD2, VTAP and LAD4, the timers TA and TB, the count COUNT, COUNTB, DONE and STARTUP, and
-the latch nodes net5 and net2 inside the flip-flops x7 and x8. When the first version left the
-latch nodes out, the count fell back at the restart and the start-up current returned for a
-period.
+the latch nodes net5 and net2 inside the flip-flops x7 and x8. The bench holds a node inside a
+sub-circuit through its instance path, such as ``xref.xsc.vcap`` or ``xref.xcount.x7.net5``.
+When the first version left the latch nodes out, the count fell back at the restart and the
+start-up current returned for a period.
 
 ``signoff sim signoff/xo32k.toml xo_iref_restart --schematic --corner X`` gives the figures
 below. At ss_cold the first run stopped at 2.01 ms with a time step too small. The same deck
