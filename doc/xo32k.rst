@@ -147,13 +147,13 @@ xo32k/:
      - ramp comparator against VTAP with its switched tail
      - xcmpp, xcmpn
    * - xo_slicer_inv
-     - lv inverter, 0.15/0.3 um
+     - lv inverter, NMOS 0.15 um and PMOS 0.3 um wide, L 0.13 um
      - xarmu1, xarmu2, xarmd1, xarmd2, xenpb, xennb, and xo in each trip
    * - xo_slicer_hvinv
-     - hv inverter, 0.3/0.3 um
+     - hv inverter, both 0.3 um wide, L 0.45 um
      - xb in each trip
    * - xo_slicer_buf
-     - CLK32K driver, 0.6/1.2 um
+     - CLK32K driver, NMOS 0.6 um and PMOS 1.2 um wide, L 0.13 um
      - xout
    * - xo_slicer_nor2
      - lv NOR

@@ -26,7 +26,7 @@ def subcircuit(raw, cell, params):
     for i, line in enumerate(lines):
         if i in (top[0], ends[0]):
             body.append(line[2:])
-        elif line.strip() == ".end" or line.startswith("** sch_path") or line.startswith("**** begin user"):
+        elif line.strip() == ".end" or line.startswith(("** sch_path", "** sym_path")) or line.startswith("**** begin user"):
             continue
         else:
             body.append(line)

@@ -32,7 +32,7 @@ The rings check (alrik/rings.py) is our own. It reads a GDS with KLayout and rep
 
 The tubs check (alrik/tubs.py, `make tubs`) is our own too. Signoff's Magic extraction takes any p-well over nBuLay as isolated, so the check reads the GDS and passes a tub only where a closed n-well ring and nBuLay hold its body apart from the substrate.
 
-The timing path of xo32k exists as schematics: xo_iref (the switched-capacitor reference), xo_slicer, xo_divider, xo_pulsegen and xo_driver. The oscillator is designed schematic first, so signoff/xo32k.toml lists each cell with no layout and signoff holds the rows to the schematic netlists. Each cell is drawn in xschem (xo32k/*.sch, some written by a drawing script in xo32k/) and netlisted in batch by `make netlists`, with the parameters of xo32k/params.spice in front. xo32k/params.spice is written by the sizing code (`make params`), which reads the crystal from xo32k/crystal.toml and the leakage of the pA devices from ngspice DC runs at the three corners. The divider is Verilog (xo32k/xo_divider.v) mapped to sg13g2 standard cells by Yosys. The bench timing_mc runs the five cells on the crystal model through one injection, and signoff holds it to the specification's mismatch rows and to our own timing rows. The Pierce stage, the top cell, every layout of xo32k and the hand-over views are not built yet. signoff/pending lists each of them, every figure that is not met yet, and the items of the primitives that signoff can't judge.
+The timing path of xo32k exists as schematics: xo_iref (the switched-capacitor reference), xo_slicer, xo_divider, xo_pulsegen and xo_driver. The oscillator is designed schematic first, so signoff/xo32k.toml lists each cell with no layout and signoff holds the rows to the schematic netlists. Each cell is drawn in xschem as xo32k/CELL.sch with its sub-circuits beside it (xo32k/CELL_*.sch) and netlisted in batch by `make netlists`, with the parameters of xo32k/params.spice in front. xo32k/params.spice is written by the sizing code (`make params`), which reads the crystal from xo32k/crystal.toml and the leakage of the pA devices from ngspice DC runs at the three corners. The divider is Verilog (xo32k/xo_divider.v) mapped to sg13g2 standard cells by Yosys. The bench timing_mc runs the five cells on the crystal model through one injection, and signoff holds it to the specification's mismatch rows and to our own timing rows. The Pierce stage, the top cell, every layout of xo32k and the hand-over views are not built yet. signoff/pending lists each of them, every figure that is not met yet, and the items of the primitives that signoff can't judge.
 
 doc/primitives.rst describes the primitives, the test cells, their benches and results. The mirror sizes come from a study of schematic netlists kept in study/ (`make study`, outside CI), and so does a field solve of the shielded route's cross-section (`python3 study/shield_field.py`, which needs numpy). `make crossings` runs the mirror and pair benches at the crossing corners on the extracted netlists of the last sign-off run. `make xo32k-crossings` runs timing_mc at the crossing corners and `make xo32k-mc-cold` runs its 30 samples at ss_cold, both outside CI. doc/design_review.rst keeps the design reviews of the xo32k plan, and doc/xo32k.rst describes the xo32k cells as built and the rules that the reviews set.
 
