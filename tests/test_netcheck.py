@@ -17,6 +17,19 @@ def test_flattening_names_nets_from_the_top():
     assert len(devices) == 3
 
 
+def test_instances_keep_parameters_and_every_leaf():
+    leaves = netcheck.instances(_read("tap_gates"), "tap_user")
+    found = {path: (nodes, model, parameters) for path, nodes, model, parameters in leaves}
+    assert found["x1.XN2"] == (["VDD", "x1.TAIL", "x1.TAIL", "VSS"], "sg13_hv_nmos", ["w=2u", "l=1u", "ng=1"])
+    assert sorted(found) == ["XP1", "x1.XN1", "x1.XN2"]
+
+
+def test_instance_with_a_node_short_of_its_subcircuit_fails():
+    short = _read("tap_gates").replace("x1 VDD VSS VTAP OUT tap_user_pair", "x1 VDD VSS VTAP tap_user_pair")
+    with pytest.raises(netcheck.NetlistError, match="has 4 ports, got 3"):
+        netcheck.instances(short, "tap_user")
+
+
 def test_hv_gates_on_the_tap_pass():
     assert netcheck.lv_gates_on(_read("tap_gates"), "tap_user", ["VTAP"]) == []
     assert netcheck.main([str(CASES / "tap_gates.spice"), "tap_user", "VTAP"]) == 0

@@ -36,31 +36,12 @@ def test_driver_netlist(tmp_path):
     assert all(fields[4] == "sg13_hv_nmos" and "w=1u" in fields for fields in devices.values())
 
 
-def flat(text, top):
-    """Every leaf instance under `top` as [path, nodes..., model], nets inside subcircuits named by path."""
-    cells = netcheck.subcircuits(text)
-    found = []
-
-    def walk(cell, nets, path):
-        for words in cells[cell][1]:
-            nodes = [word for word in words[1:] if "=" not in word]
-            model = nodes.pop()
-            mapped = [nets.get(node, f"{path}{node}") for node in nodes]
-            if model in cells:
-                walk(model, dict(zip(cells[model][0], mapped)), f"{path}{words[0]}.")
-            else:
-                found.append([f"{path}{words[0]}", *mapped, model])
-
-    walk(top, {port: port for port in cells[top][0]}, "")
-    return found
-
-
 @needs_xschem
 def test_pulsegen_netlist_ports_and_devices(tmp_path):
     text = netlisted("xo_pulsegen", tmp_path)
     ports = re.search(r"^\.subckt xo_pulsegen (.*)$", text, re.M).group(1).split()
     assert ports == cell_ports("xo_pulsegen").split()
-    lines = flat(text, "xo_pulsegen")
+    lines = [[path, *nodes, model] for path, nodes, model, _ in netcheck.instances(text, "xo_pulsegen")]
     on_tap = [fields for fields in lines if "VTAP" in fields[1:4]]
     assert on_tap and all(fields[2] == "VTAP" and fields[5] == "sg13_hv_nmos" for fields in on_tap)
     devices = {fields[0]: fields[1:] for fields in lines}

@@ -14,24 +14,13 @@ PINS = {"sg13_lv_nmos": "dgsb", "sg13_lv_pmos": "dgsb", "sg13_hv_nmos": "dgsb", 
 
 def flat_devices(text, top):
     """Every kit device under `top`, keyed by instance path, with nets named from the top and sizes in um."""
-    cells = netcheck.subcircuits(text)
     found = {}
-
-    def walk(cell, nets, path):
-        for words in cells[cell][1]:
-            nodes = [word for word in words[1:] if "=" not in word]
-            model = nodes.pop()
-            mapped = [nets.get(node, f"{path}{node}") for node in nodes]
-            if model in cells:
-                walk(model, dict(zip(cells[model][0], mapped)), f"{path}{words[0]}.")
-                continue
-            values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-            sizes = {key: values[key].strip("{}") for key in ("w", "l")}
-            sizes = {key: float(value[:-1]) if value.endswith("u") else value for key, value in sizes.items()}
-            found[f"{path}{words[0]}"] = {"model": model, "kind": model.split("_")[1] if "_" in model else model,
-                                          "nets": dict(zip(PINS[model], mapped)), **sizes}
-
-    walk(top, {port: port for port in cells[top][0]}, "")
+    for path, nodes, model, parameters in netcheck.instances(text, top):
+        values = dict(word.split("=", 1) for word in parameters)
+        sizes = {key: values[key].strip("{}") for key in ("w", "l")}
+        sizes = {key: float(value[:-1]) if value.endswith("u") else value for key, value in sizes.items()}
+        found[path] = {"model": model, "kind": model.split("_")[1] if "_" in model else model,
+                       "nets": dict(zip(PINS[model], nodes)), **sizes}
     return found
 
 

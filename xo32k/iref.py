@@ -51,27 +51,8 @@ def hand_current(vdd, cap="typ", params=None):
 
 def _instances(netlist, cell):
     """Every device under `cell`, flat, as [path, nodes..., model, parameters...] with nets named from the top."""
-    cells = netcheck.subcircuits(netlist)
-    if cell not in cells:
-        raise NetlistError(f"no .subckt {cell}")
-    found = []
-
-    def walk(name, nets, path):
-        for words in cells[name][1]:
-            nodes = [word for word in words[1:] if "=" not in word]
-            parameters = [word for word in words[1:] if "=" in word]
-            model = nodes.pop()
-            mapped = [nets.get(node, f"{path}{node}") for node in nodes]
-            if model not in cells:
-                found.append([f"{path}{words[0]}", *mapped, model, *parameters])
-                continue
-            ports = cells[model][0]
-            if len(ports) != len(mapped):
-                raise NetlistError(f"{path}{words[0]}: {model} has {len(ports)} ports, got {len(mapped)}")
-            walk(model, dict(zip(ports, mapped)), f"{path}{words[0]}.")
-
-    walk(cell, {port: port for port in cells[cell][0]}, "")
-    return found
+    return [[path, *nodes, model, *parameters]
+            for path, nodes, model, parameters in netcheck.instances(netlist, cell)]
 
 
 def _ladder(netlist, cell):

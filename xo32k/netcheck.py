@@ -51,32 +51,39 @@ def subcircuits(text):
     return found
 
 
-def transistors(text, top):
-    """Every kit MOS under `top`, flat, as (path, model, drain, gate, source, bulk) with nets named from the top."""
+def instances(text, top):
+    """Every leaf instance under `top`, flat, as (path, nodes, model, parameters) with nets named from the top."""
     cells = subcircuits(text)
     if top not in cells:
         raise NetlistError(f"no subcircuit {top}")
     found = []
 
     def walk(cell, nets, path):
-        ports, instances = cells[cell]
-        for words in instances:
-            name = words[0]
+        for words in cells[cell][1]:
             nodes = [word for word in words[1:] if "=" not in word]
+            parameters = [word for word in words[1:] if "=" in word]
             model = nodes.pop()
             mapped = [nets.get(node, f"{path}{node}") for node in nodes]
-            if MOS.match(model):
-                if len(mapped) != 4:
-                    raise NetlistError(f"{path}{name}: {model} needs four nodes")
-                found.append((f"{path}{name}", model, *mapped))
-            elif model in cells:
-                inner_ports = cells[model][0]
-                if len(inner_ports) != len(mapped):
-                    raise NetlistError(f"{path}{name}: {model} has {len(inner_ports)} ports, got {len(mapped)}")
-                walk(model, dict(zip(inner_ports, mapped)), f"{path}{name}.")
+            if model not in cells:
+                found.append((f"{path}{words[0]}", mapped, model, parameters))
+                continue
+            inner_ports = cells[model][0]
+            if len(inner_ports) != len(mapped):
+                raise NetlistError(f"{path}{words[0]}: {model} has {len(inner_ports)} ports, got {len(mapped)}")
+            walk(model, dict(zip(inner_ports, mapped)), f"{path}{words[0]}.")
 
-    ports = cells[top][0]
-    walk(top, {port: port for port in ports}, "")
+    walk(top, {port: port for port in cells[top][0]}, "")
+    return found
+
+
+def transistors(text, top):
+    """Every kit MOS under `top`, flat, as (path, model, drain, gate, source, bulk) with nets named from the top."""
+    found = []
+    for path, nodes, model, _ in instances(text, top):
+        if MOS.match(model):
+            if len(nodes) != 4:
+                raise NetlistError(f"{path}: {model} needs four nodes")
+            found.append((path, model, *nodes))
     return found
 
 
