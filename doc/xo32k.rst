@@ -1174,20 +1174,25 @@ trip), and resumes with Gear. The divider powers up under reset in that stretch.
 Results
 ^^^^^^^
 
-``signoff run signoff/xo32k.toml`` (schematic netlists) gives no figure yet:
+``signoff run signoff/xo32k.toml`` (schematic netlists) gives no figure yet. Since the cells
+are drawn with sub-circuits, ngspice takes the same circuit in another order, and its runs stop
+earlier than on the flat netlists of commit badc681:
 
-- At tt the slicer puts CLK32K 7.8 us after the crossing comparator's decision, and the
-  decision itself comes about 3.5 us after the crossing. PP starts 42.93 us into the run, 5.39 us
+- At tt ngspice stops with "time step too small" on LAD4 of xo_iref 7.9 us into the settle.
+  On the flat netlists the same run goes through (``signoff sim signoff/xo32k.toml timing_mc
+  --schematic --corner tt --samples 0`` at badc681). PP starts 42.93 us into the run, 4.81 us
   after the crystal peak, and is 1.15 us wide. The clamp at that point leaves a DC of about
   +95 mV, so the next valley barely crosses zero, the slicer sees no falling crossing and no
   PV follows. The bench prints nothing and the rows fail.
-- At ss_cold ngspice stops with "time step too small" 1.8 ms into the settle, and at ff_hot
-  the operating point fails.
-- Of the 30 samples at tt, 25 stop with "time step too small", most of them on the ladder
-  node LAD4 of xo_iref while the pulse generator powers up, and 2 fail their operating
-  point. The 3 that run through give no PV, or neither pulse.
+- At ss_cold ngspice stops with "time step too small" on LAD4 82 us into the settle (1.8 ms on
+  the flat netlists), and at ff_hot the operating point fails.
+- Of the 30 samples at tt, 27 stop with "time step too small" (22 on LAD4, 3 on VTAP, one in
+  the divider and one on KD of the pulse generator's ramp) and 2 fail their operating point.
+  Sample 2 runs through with PP 4.81 us after the crystal peak and no PV. On the flat netlists
+  25 stopped, 2 failed their operating point and 3 ran through without PV.
 
-The injection below is the tt run.
+The injection below is the tt run on the flat netlists, before the cells were drawn with
+sub-circuits.
 
 .. figure:: images/injection.svg
    :width: 100%
